@@ -1,0 +1,60 @@
+# gayfeather-cms: one channel of a hybrid soft X-ray imager, SKY130 transistor-level IP.
+# `make channel CORNER=tt` runs the whole channel; `make test` runs every sign-off configuration.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER     ?= tt
+CORNERS    := tt ss_cold ss_hot ff_hot
+LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa
+NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all build netlist seq channel corners mc test core model spectrum sequencer clean
+
+all: netlist
+
+# xschem headless writes each leaf as a .subckt; CI runs with an empty HOME, so make ~/.xschem first.
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# The sequencer, compiled for ngspice's d_cosim (Icarus): every channel bench runs it in the loop.
+SEQ_VVP := build/seq/gf_seq_cosim.vvp
+seq: $(SEQ_VVP)
+$(SEQ_VVP): rtl/gf_seq.sv rtl/gf_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/gf_seq_cosim.sv rtl/gf_seq.sv
+
+build: netlist seq
+
+# One bench at one corner, through signoff (it supplies models, corner, cells).
+CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel
+channel: build
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make channel: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+	signoff sim signoff/channel.toml channel --corner $(CORNER) --samples 0 | tee build/channel.$(CORNER).log
+	@grep -E 'gain_fit_uv_e|inl_pct' build/channel.$(CORNER).log >/dev/null || { echo "make channel: no gain or INL printed"; exit 1; }
+
+# Every bench at every corner of the locked limits (no sign-off verdict: `make test` gives that).
+corners: build
+	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd acc_steps switch; do \
+	  signoff sim signoff/channel.toml $$b --corner $$c --samples 0 || exit 1; done; done
+
+# The frame bench under fixed-seed mismatch (10 samples at the typical corner, as the gain_sigma row).
+mc: build
+	signoff sim signoff/channel.toml frame --corner tt
+
+# Every configuration in signoff/, whole, through `signoff run`; ends with 'N passed, N failed'.
+test: build
+	@tclsh scripts/run_signoff.tcl
+
+core model spectrum sequencer:
+	@echo "make $@: not built yet (see signoff/pending: the core layout, the real-number model and" \
+	  "spectrum, and the sequencer's own bench, reset test and flow are later work)"; exit 1
