@@ -1,0 +1,202 @@
+// gf_seq: the CMS frame sequencer of gayfeather-cms (architecture.md section 2, design-review R6).
+// One synthesisable FSM on a 16 MHz clock; one tick = one clock = 62.5 ns. Every output is a
+// flip-flop, so the analog switches see no decode glitches.
+//
+// Power-down and reset
+//   pd = 1 or rst_n = 0 (both asynchronous) force the safe state at once: rstb = 0 (pixel in reset),
+//   clamp = 1, arst = 1, s1 = s2 = sgn = 0, ca1 = ca2 = cb1 = cb2 = 0, ftrk = fhld = 0,
+//   ready = valid = 0. Their release passes a two-flop synchroniser, so the FSM leaves reset on the
+//   2nd rising clock edge after pd falls (rst_n high) and runs from the 3rd.
+//   Wake: ready stays low and start is ignored for 80 clocks of the running FSM; ready rises on the
+//   82nd rising edge after pd falls (5.1 us). ca1/ca2 and cb1/cb2 free-run from the first running
+//   tick; the pixel is kept in reset (rstb = 0, clamp = 1, arst = 1).
+//
+// Frame: starts on the clock edge that sees start = 1 while ready = 1; that edge begins tick 0,
+// and ready falls on it. Ticks t of one frame (338 ticks, 0..337):
+//   reset    t =   0.. 31 (32)  rstb = 0, clamp = 1, arst = 1
+//   clamp    t =  32.. 47 (16)  rstb = 1, clamp = 1, arst = 1
+//   release  t =  48.. 49 ( 2)  clamp falls at 48, arst falls at 49
+//   before   t =  50..177 (8 x 16)  sample tick j = (t - 50) mod 16: s1 j = 0..6, s2 j = 8..14, sgn = 0
+//   hit      t = 178..193 (16)  sgn rises at 178 and stays 1
+//   after    t = 194..321 (8 x 16)  as before, sgn = 1
+//   output   t = 322..337 (16)  ftrk t = 322..329; t = 330 non-overlap; fhld from t = 331 on
+//   fhld stays high (the FA holds the result) until the next frame's t = 321, one tick before its
+//   ftrk; valid is high t = 335..350 (4 ticks after fhld rises, a read time of 16 ticks = 1 us),
+//   so it runs on into the next frame's reset, where the FA still holds.
+//   Idle from t = 338: ready = 1, pixel back in reset (rstb = 0, clamp = 1, arst = 1), sgn = 0.
+//   With start held high the next frame's tick 0 is the frame's tick 339: the shortest frame
+//   period is 339 ticks = 21.1875 us (338 ticks of frame + 1 idle tick in which ready is high).
+//
+// Switched-capacitor CMFB refresh clocks: two non-overlapping phases, period 4 ticks
+// (phase 1 high one tick, low one tick, phase 2 high one tick, low one tick). The free-running
+// pattern comes from a 2-bit counter ph that runs from reset release: phase 1 at ph = 0, phase 2
+// at ph = 2. Every change of source below happens after a tick in which both phases are low.
+//   CMFB #1 (ca1, ca2), R6:
+//   - free-running from pd release until the first frame's release tick, and whenever no frame
+//     runs (wake, idle: the pixel and OTA #1 are in reset then);
+//   - in a frame's reset and clamp: free-running for t = 0..43, none t = 44..49, so the last
+//     pulse ends 4 ticks before the release (clamp falls, then arst freezes Cf's charge);
+//   - in each sample: ca1 at j = 1 and ca2 at j = 3 (the s1 half), i.e. 12 ticks before s2 falls
+//     and never within 4 ticks of s2 or ftrk falling;
+//   - none in the release, hit and output slots.
+//   CMFB #2 (cb1, cb2):
+//   - free-running from pd release until the first frame's release tick (t = 48 of frame 1);
+//   - while ftrk = 1: one whole period, cb1 at t = 322 and cb2 at t = 324; nothing from t = 326,
+//     4 ticks before ftrk falls at t = 330 (four ticks leave exactly one period);
+//   - frozen under fhld while valid is high, and one tick more (t = 326..351);
+//   - free-running again from the tick after valid falls (t = 352), idle and the next frame included,
+//     until the next frame's t = 321 (the tick before its ftrk), then its ftrk period as above.
+//     So CMFB #2 never floats for longer than a frame while the channel idles.
+`timescale 1ns/1ps
+`default_nettype none
+
+module gf_seq (
+  input  wire logic clk,
+  input  wire logic rst_n,   // asynchronous reset, active low
+  input  wire logic pd,      // power-down, asynchronous, active high
+  input  wire logic start,   // frame request, sampled while ready = 1
+  output logic      rstb,    // pixel reset, active low
+  output logic      clamp,
+  output logic      arst,
+  output logic      s1,
+  output logic      s2,
+  output logic      sgn,
+  output logic      ca1,
+  output logic      ca2,
+  output logic      cb1,
+  output logic      cb2,
+  output logic      ftrk,
+  output logic      fhld,
+  output logic      ready,
+  output logic      valid
+);
+
+  // ---- frame constants (ticks) ----
+  localparam int unsigned WAKE_TICKS = 80;   // 5 us at 16 MHz
+  localparam int unsigned T_CLAMP    = 32;   // reset 0..31
+  localparam int unsigned T_REL      = 48;   // clamp 32..47; clamp falls at 48
+  localparam int unsigned T_AREL     = 49;   // arst falls at 49
+  localparam int unsigned T_SAMP     = 50;   // first sample; slots of 16 ticks from here
+  localparam int unsigned T_CA_END   = 44;   // ca free-runs in t < 44 of a frame
+  localparam int unsigned T_HIT      = 178;  // hit slot 178..193; sgn rises here
+  localparam int unsigned T_AFTER    = 194;  // after samples 194..321
+  localparam int unsigned T_OUT      = 322;  // output slot 322..337; ftrk 322..329
+  localparam int unsigned T_FTRK_END = 330;  // ftrk falls
+  localparam int unsigned T_FHLD     = 331;  // fhld rises
+  localparam int unsigned T_VALID    = 335;  // valid rises, 4 ticks after fhld
+  localparam int unsigned T_LAST     = 337;  // last tick of a frame
+  localparam int unsigned VALID_TICKS = 16;  // read time, 1 us
+
+  typedef enum logic [1:0] {WAKE = 2'd0, IDLE = 2'd1, FRAME = 2'd2} mode_t;
+
+  // ---- reset: asserted at once by pd or rst_n, released on the clock ----
+  logic       areset_n;
+  logic [1:0] sync;
+  logic       srst_n;
+  assign areset_n = rst_n & ~pd;
+  always_ff @(posedge clk or negedge areset_n)
+    if (!areset_n) sync <= 2'b00;
+    else           sync <= {sync[0], 1'b1};
+  assign srst_n = sync[1];
+
+  // ---- state ----
+  mode_t      mode, mode_n;
+  logic [8:0] t, t_n;          // wake count or frame tick
+  logic [1:0] ph, ph_n;        // free-running refresh phase
+  logic [4:0] vcnt, vcnt_n;    // valid read-time count (17 .. 1)
+  logic       released, released_n;  // the first frame has passed its release tick
+  logic       cb_run, cb_run_n;      // CMFB #2 free-running
+
+  // next state
+  always_comb begin
+    mode_n = mode;
+    t_n    = t;
+    case (mode)
+      WAKE:  if (t == 9'(WAKE_TICKS - 1)) begin mode_n = IDLE;  t_n = '0; end
+             else                                                t_n = t + 9'd1;
+      IDLE:  if (start)                   begin mode_n = FRAME; t_n = '0; end
+      FRAME: if (t == 9'(T_LAST))         begin mode_n = IDLE;  t_n = '0; end
+             else                                                t_n = t + 9'd1;
+      default:                            begin mode_n = WAKE;  t_n = '0; end
+    endcase
+  end
+
+  // decode of the next tick
+  logic       in_frame;
+  logic [8:0] u;               // t_n - T_SAMP
+  logic [3:0] j;               // tick within a sample
+  logic       samp;            // in a before or after sample
+  assign in_frame = (mode_n == FRAME);
+  assign u        = t_n - 9'(T_SAMP);
+  assign j        = u[3:0];
+  assign samp     = in_frame && (t_n >= 9'(T_SAMP)) && (t_n < 9'(T_OUT)) &&
+                    !((t_n >= 9'(T_HIT)) && (t_n < 9'(T_AFTER)));
+  assign ph_n     = ph + 2'd1;
+
+  always_comb begin
+    // valid: high while vcnt >= 2, i.e. 16 ticks from t = 335; vcnt = 1 marks the tick it falls
+    if (in_frame && t_n == 9'(T_VALID)) vcnt_n = 5'(VALID_TICKS + 1);
+    else if (vcnt != '0)                vcnt_n = vcnt - 5'd1;
+    else                                vcnt_n = '0;
+    // first release seen
+    released_n = released | (in_frame && t_n == 9'(T_REL));
+    // CMFB #2 free-running flag
+    cb_run_n = cb_run;
+    if (vcnt == 5'd1)                                        cb_run_n = 1'b1; // tick after valid falls
+    else if (in_frame && t_n == 9'(T_OUT - 1))               cb_run_n = 1'b0; // tick before ftrk
+    else if (in_frame && t_n == 9'(T_REL) && !released)     cb_run_n = 1'b0; // first release
+  end
+
+  logic ca_free;
+  assign ca_free = !in_frame || (t_n < 9'(T_CA_END));
+
+  always_ff @(posedge clk or negedge srst_n) begin
+    if (!srst_n) begin
+      mode     <= WAKE;
+      t        <= '0;
+      ph       <= 2'd3;   // first running tick: ph = 0, phase 1
+      vcnt     <= '0;
+      released <= 1'b0;
+      cb_run   <= 1'b1;
+      rstb     <= 1'b0;
+      clamp    <= 1'b1;
+      arst     <= 1'b1;
+      s1       <= 1'b0;
+      s2       <= 1'b0;
+      sgn      <= 1'b0;
+      ca1      <= 1'b0;
+      ca2      <= 1'b0;
+      cb1      <= 1'b0;
+      cb2      <= 1'b0;
+      ftrk     <= 1'b0;
+      fhld     <= 1'b0;
+      ready    <= 1'b0;
+      valid    <= 1'b0;
+    end else begin
+      mode     <= mode_n;
+      t        <= t_n;
+      ph       <= ph_n;
+      vcnt     <= vcnt_n;
+      released <= released_n;
+      cb_run   <= cb_run_n;
+      rstb     <= in_frame && (t_n >= 9'(T_CLAMP));
+      clamp    <= !in_frame || (t_n < 9'(T_REL));
+      arst     <= !in_frame || (t_n < 9'(T_AREL));
+      s1       <= samp && (j <= 4'd6);
+      s2       <= samp && (j >= 4'd8) && (j <= 4'd14);
+      sgn      <= in_frame && (t_n >= 9'(T_HIT));
+      ca1      <= (ca_free && ph_n == 2'd0) || (samp && j == 4'd1);
+      ca2      <= (ca_free && ph_n == 2'd2) || (samp && j == 4'd3);
+      cb1      <= (cb_run_n && ph_n == 2'd0) || (in_frame && t_n == 9'(T_OUT));
+      cb2      <= (cb_run_n && ph_n == 2'd2) || (in_frame && t_n == 9'(T_OUT + 2));
+      ftrk     <= in_frame && (t_n >= 9'(T_OUT)) && (t_n < 9'(T_FTRK_END));
+      if (in_frame && t_n == 9'(T_FHLD))        fhld <= 1'b1;
+      else if (in_frame && t_n == 9'(T_OUT - 1)) fhld <= 1'b0;
+      ready    <= (mode_n == IDLE);
+      valid    <= (vcnt_n >= 5'd2);
+    end
+  end
+
+endmodule
+
+`default_nettype wire

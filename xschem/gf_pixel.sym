@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 180 100 180 {}
+L 4 -100 -20 -100 180 {}
+L 4 100 -20 100 180 {}
+T {@symname} -60 -45 0 0 0.3 0.3 {}
+T {@name} 105 -40 0 0 0.2 0.2 {}
+T {reset, SF, sink, Ccl, clamp} -95 185 0 0 0.12 0.12 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
+T {VDD} -95 -6 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout}
+T {VSS} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=SN dir=inout}
+T {SN} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=VRST dir=in}
+T {VRST} -95 54 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=RSTB dir=in}
+T {RSTB} -95 74 0 0 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=COL dir=out}
+T {COL} 95 -6 0 1 0.2 0.2 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VBN dir=in}
+T {VBN} -95 94 0 0 0.2 0.2 {}
+L 4 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=X dir=out}
+T {X} 95 14 0 1 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=CLAMP dir=in}
+T {CLAMP} -95 114 0 0 0.2 0.2 {}
+L 4 -120 140 -100 140 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VCM dir=in}
+T {VCM} -95 134 0 0 0.2 0.2 {}
