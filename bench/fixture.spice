@@ -24,9 +24,10 @@ cadcn outn 0 1p
 vclk clk_a 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 vrstn rstn_a 0 {vdd}
 * PD drives the macro's pin and the sequencer alike
-epd pd pd_a 0 1
+epd pd 0 pd_a 0 1
 
-.model adc_seq adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+* in_low = in_high: a band between them reads as X, and 0 -> X -> 1 is two posedges in Verilog
+.model adc_seq adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model dac_seq dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
 .model gf_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/gf_seq_cosim.vvp"]
 aseqin [clk_a rstn_a pd_a start_a] [clk_d rstn_d pd_d start_d] adc_seq

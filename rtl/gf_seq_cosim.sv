@@ -5,16 +5,14 @@
 // bit (tried on this machine), so an instance lists its nodes in the order written below:
 //   din  [3:0]  = {clk, rst_n, pd, start}
 //                 d_cosim input list:  [clk rst_n pd start]
-//   dout [14:0] = {spare, rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid}
-//                 d_cosim output list: [spare rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld ready valid]
-//   The interface fixes dout at 15 bits for 14 signals: dout[14] is a spare held at 0, and
-//   rstb is dout[13] ... valid is dout[0].
+//   dout [13:0] = {rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid}
+//                 d_cosim output list: [rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld ready valid]
 `timescale 1ns/1ps
 `default_nettype none
 
 module gf_seq_cosim (
   input  wire logic [3:0]  din,
-  output wire logic [14:0] dout
+  output wire logic [13:0] dout
 );
   logic rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
 
@@ -26,7 +24,7 @@ module gf_seq_cosim (
     .rstb, .clamp, .arst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready, .valid
   );
 
-  assign dout = {1'b0, rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid};
+  assign dout = {rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid};
 endmodule
 
 `default_nettype wire
