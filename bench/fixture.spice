@@ -6,6 +6,10 @@
 *   - the ADC's 1 pF sampling load on each output
 * The deck must define the analog sources `vpd pd_a 0 ...` (1 = power-down) and
 * `vstart start_a 0 ...`, and the sensor's charge source (see bench/sensor.spice).
+* Charge on the floating nodes (X, the Cs plates, the summing nodes) is kept only as well as
+* the solver's tolerance: at reltol 1e-4 (90 uV on a 0.9 V node at every step) the frames'
+* before-sums moved by several mV from frame to frame; 1e-5 here (design notes).
+.option reltol=1e-5
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 

@@ -10,9 +10,9 @@
 *   iota_ua: OTA supply current; iota_cmfb_ua: OTA plus its CMFB with the refresh running at 4 MHz
 *   (both from a transient, positive numbers)
 *
-* Method: Middlebrook's double injection, in Tian's form, at the OTA side of the network: a series
-* voltage injection (B source between OP and XP) and a shunt current injection (into OP), two .ac
-* runs each; Tv = -vA/vB, Ti = iA/iB, T = (Tv Ti - 1)/(Tv + Ti + 2). Differential injection gives the
+* Method: Middlebrook's double injection, in Tian's form, at the OTA's output pins (every loop, the
+* CMFB's included, passes there): a series voltage injection (B source between OP and XP) and a shunt
+* current injection (into OP), two .ac runs each; Tv = -vA/vB, Ti = iA/iB, T = (Tv Ti - 1)/(Tv + Ti + 2). Differential injection gives the
 * DM loop, common injection the CM loop. All injections are 0 at DC, so the operating point stays.
 * Every configuration is its own copy of (gf_bias, gf_ota, gf_cmfb) in each CMFB refresh state:
 * "a" = C1 on (Cr off the outputs: the lightest load) and "b" = C2 on (Cr in parallel with Cc).
@@ -25,11 +25,13 @@
 *   hold with Ch during FTRK: Cf, plus Ch per side through the FA track TG into OTA #2's virtual
 *     ground (a quiet node: VCM)
 *   reset (ARST): each output tied to its summing node through the ARST TG; Cf shorted, left out
-* Switch estimates (ss_cold on-resistance, the worst, used at every corner): gf_acc's chopper TGs
+* Switch estimates (ss_cold on-resistance, the worst, used at every corner, so pessimistic at the
+* others; with ideal switches every margin is 85-87 deg): gf_acc's chopper TGs
 * in series with each OTA input and output and its ARST TGs (2.0/4.0 lvt: <= 7.2 kOhm, gf_acc.sch),
-* the S2 and FA track TGs at the plan's bar for the Cs and Ch paths (20 kOhm). Capacitance
-* estimates: 15 fF per summing node (S2, ARST and chopper junctions, wire), 5 fF at each OTA input
-* (chopper junctions), 5 fF per output (wire).
+* the S2 and FA track TGs at the plan's bar for the Cs and Ch paths (20 kOhm). As in gf_core, the
+* CMFB senses the OTA side of the output chopper. Capacitance estimates: 15 fF per summing node
+* (S2, ARST and chopper junctions, wire), 5 fF at each OTA input and output (gf_core's wire loads),
+* 10 fF per accumulator output ACCP/ACCN (gf_channel's wire to the flip-around).
 *
 * Bench-only DC helpers (not circuit; only capacitors hold these nodes at DC):
 *   1 GOhm across each Cf reproduces ARST's DC solution (summing node = output); pole ~0.5 kHz.
@@ -52,35 +54,39 @@
 *   under 2 us from VCMFB at VSS); lvt TGs 0.84/1.68 (mid-rail at ss_cold); PD NMOS 0.42/1.
 .param cs_w=11.03 cf_w=12.1 ch_w=15.66
 .param rchop=7.2k rarst=7.2k rs2=20k rfa=20k
-.param csum=15f cgin=5f cwo=5f
+.param csum=15f cgin=5f cwo=5f cwa=10f
 .param swing=0.3
 
 * One loop copy: bias (gf_bias, PD low), OTA, CMFB, the loop break and the bench-only DC helper.
-* Ports: supply, VCM, the four injection controls, the CMFB phases, the network side of the break
-* (NP NN), the summing nodes (IP IN), the A side (OP ON) and the B side (XP XN) of the break.
-.subckt oloop VDD VSS VCM CVD CVC CID CIC C1 C2 NP NN IP IN OP ON XP XN
+* Ports: supply, VCM, the four injection controls, the CMFB phases, the B side of the break where
+* the CMFB senses (NP NN, OTA side of the output chopper, as in gf_core), the accumulator nodes
+* (AP AN: ACCP/ACCN), the summing nodes (IP IN), the A side (OP ON) and the B side (XP XN).
+.subckt oloop VDD VSS VCM CVD CVC CID CIC C1 C2 NP NN AP AN IP IN OP ON XP XN
 xb VDD VSS VSS vbn vbp vcn vcp gf_bias
 * ammeters: OTA and CMFB supplies
 Vio VDD vdd_ota 0
 Vic VDD vdd_cmfb 0
-xota vdd_ota VSS gip gin gop gon vbn vbp vcn vcp vcmfb gf_ota
-* gf_acc's chopper TGs, in series with the OTA's inputs and outputs (estimate: see .param)
-Rcip IP gip {rchop}
-Rcin IN gin {rchop}
-Rcop gop OP {rchop}
-Rcon gon ON {rchop}
-* loop break at the OTA side of the network: OP/ON = A side, XP/XN = B side (0 V at DC)
+xota vdd_ota VSS gip gin OP ON vbn vbp vcn vcp vcmfb gf_ota
+* loop break at the OTA pins: OP/ON = A side, XP/XN = B side (0 V at DC); the deck's ammeters
+* Vmp/Vmn join XP/XN to NP/NN
 Bvp XP OP V = 0.5*v(CVD) + v(CVC)
 Bvn XN ON V = -0.5*v(CVD) + v(CVC)
 Bip VSS OP I = 0.5*v(CID) + v(CIC)
 Bin VSS ON I = -0.5*v(CID) + v(CIC)
 xcm vdd_cmfb VSS NP NN VCM vbn vcmfb C1 C2 VSS gf_cmfb
+* gf_acc's chopper TGs between the OTA and the accumulator (estimate: see .param)
+Rcip IP gip {rchop}
+Rcin IN gin {rchop}
+Rcop NP AP {rchop}
+Rcon NN AN {rchop}
 * bench-only DC helper for VCMFB (see the header)
 Bref nref VSS V = 0.5*(v(NP) + v(NN)) - v(VCM) + v(vbn)
 Rref nref vcmfb 1e9
 * wiring and switch-junction estimates (see .param)
 Cwp NP VSS {cwo}
 Cwn NN VSS {cwo}
+Cap AP VSS {cwa}
+Can AN VSS {cwa}
 Csp IP VSS {csum}
 Csn IN VSS {csum}
 Cgp gip VSS {cgin}
@@ -95,92 +101,92 @@ Vcvc cvc 0 dc 0 ac 0
 Vcid cid 0 dc 0 ac 0
 Vcic cic 0 dc 0 ac 0
 * transfer (S2)
-xtra vdd 0 vcm cvd cvc cid cic vdd 0 np_tra nn_tra ip_tra in_tra op_tra on_tra xp_tra xn_tra oloop
+xtra vdd 0 vcm cvd cvc cid cic vdd 0 np_tra nn_tra ap_tra an_tra ip_tra in_tra op_tra on_tra xp_tra xn_tra oloop
 Vmp_tra xp_tra np_tra 0
 Vmn_tra xn_tra nn_tra 0
-XCfp_tra in_tra np_tra sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-XCfn_tra ip_tra nn_tra sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-Rdp_tra np_tra in_tra 1e9
-Rdn_tra nn_tra ip_tra 1e9
+XCfp_tra in_tra ap_tra sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+XCfn_tra ip_tra an_tra sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+Rdp_tra ap_tra in_tra 1e9
+Rdn_tra an_tra ip_tra 1e9
 XCs_tra csa_tra csb_tra sky130_fd_pr__cap_mim_m3_1 W={cs_w} L={cs_w} MF=1 m=1
 Rsa_tra ip_tra csa_tra {rs2}
 Rsb_tra csb_tra in_tra {rs2}
-xtrb vdd 0 vcm cvd cvc cid cic 0 vdd np_trb nn_trb ip_trb in_trb op_trb on_trb xp_trb xn_trb oloop
+xtrb vdd 0 vcm cvd cvc cid cic 0 vdd np_trb nn_trb ap_trb an_trb ip_trb in_trb op_trb on_trb xp_trb xn_trb oloop
 Vmp_trb xp_trb np_trb 0
 Vmn_trb xn_trb nn_trb 0
-XCfp_trb in_trb np_trb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-XCfn_trb ip_trb nn_trb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-Rdp_trb np_trb in_trb 1e9
-Rdn_trb nn_trb ip_trb 1e9
+XCfp_trb in_trb ap_trb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+XCfn_trb ip_trb an_trb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+Rdp_trb ap_trb in_trb 1e9
+Rdn_trb an_trb ip_trb 1e9
 XCs_trb csa_trb csb_trb sky130_fd_pr__cap_mim_m3_1 W={cs_w} L={cs_w} MF=1 m=1
 Rsa_trb ip_trb csa_trb {rs2}
 Rsb_trb csb_trb in_trb {rs2}
 * hold between transfers (Cf only)
-xhda vdd 0 vcm cvd cvc cid cic vdd 0 np_hda nn_hda ip_hda in_hda op_hda on_hda xp_hda xn_hda oloop
+xhda vdd 0 vcm cvd cvc cid cic vdd 0 np_hda nn_hda ap_hda an_hda ip_hda in_hda op_hda on_hda xp_hda xn_hda oloop
 Vmp_hda xp_hda np_hda 0
 Vmn_hda xn_hda nn_hda 0
-XCfp_hda in_hda np_hda sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-XCfn_hda ip_hda nn_hda sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-Rdp_hda np_hda in_hda 1e9
-Rdn_hda nn_hda ip_hda 1e9
-xhdb vdd 0 vcm cvd cvc cid cic 0 vdd np_hdb nn_hdb ip_hdb in_hdb op_hdb on_hdb xp_hdb xn_hdb oloop
+XCfp_hda in_hda ap_hda sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+XCfn_hda ip_hda an_hda sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+Rdp_hda ap_hda in_hda 1e9
+Rdn_hda an_hda ip_hda 1e9
+xhdb vdd 0 vcm cvd cvc cid cic 0 vdd np_hdb nn_hdb ap_hdb an_hdb ip_hdb in_hdb op_hdb on_hdb xp_hdb xn_hdb oloop
 Vmp_hdb xp_hdb np_hdb 0
 Vmn_hdb xn_hdb nn_hdb 0
-XCfp_hdb in_hdb np_hdb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-XCfn_hdb ip_hdb nn_hdb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-Rdp_hdb np_hdb in_hdb 1e9
-Rdn_hdb nn_hdb ip_hdb 1e9
+XCfp_hdb in_hdb ap_hdb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+XCfn_hdb ip_hdb an_hdb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+Rdp_hdb ap_hdb in_hdb 1e9
+Rdn_hdb an_hdb ip_hdb 1e9
 * hold with Ch during FTRK (Ch into OTA #2's virtual ground, a quiet node)
-xhca vdd 0 vcm cvd cvc cid cic vdd 0 np_hca nn_hca ip_hca in_hca op_hca on_hca xp_hca xn_hca oloop
+xhca vdd 0 vcm cvd cvc cid cic vdd 0 np_hca nn_hca ap_hca an_hca ip_hca in_hca op_hca on_hca xp_hca xn_hca oloop
 Vmp_hca xp_hca np_hca 0
 Vmn_hca xn_hca nn_hca 0
-XCfp_hca in_hca np_hca sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-XCfn_hca ip_hca nn_hca sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-Rdp_hca np_hca in_hca 1e9
-Rdn_hca nn_hca ip_hca 1e9
+XCfp_hca in_hca ap_hca sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+XCfn_hca ip_hca an_hca sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+Rdp_hca ap_hca in_hca 1e9
+Rdn_hca an_hca ip_hca 1e9
 XChp_hca vcm chp_hca sky130_fd_pr__cap_mim_m3_1 W={ch_w} L={ch_w} MF=1 m=1
 XChn_hca vcm chn_hca sky130_fd_pr__cap_mim_m3_1 W={ch_w} L={ch_w} MF=1 m=1
-Rfp_hca np_hca chp_hca {rfa}
-Rfn_hca nn_hca chn_hca {rfa}
-xhcb vdd 0 vcm cvd cvc cid cic 0 vdd np_hcb nn_hcb ip_hcb in_hcb op_hcb on_hcb xp_hcb xn_hcb oloop
+Rfp_hca ap_hca chp_hca {rfa}
+Rfn_hca an_hca chn_hca {rfa}
+xhcb vdd 0 vcm cvd cvc cid cic 0 vdd np_hcb nn_hcb ap_hcb an_hcb ip_hcb in_hcb op_hcb on_hcb xp_hcb xn_hcb oloop
 Vmp_hcb xp_hcb np_hcb 0
 Vmn_hcb xn_hcb nn_hcb 0
-XCfp_hcb in_hcb np_hcb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-XCfn_hcb ip_hcb nn_hcb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
-Rdp_hcb np_hcb in_hcb 1e9
-Rdn_hcb nn_hcb ip_hcb 1e9
+XCfp_hcb in_hcb ap_hcb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+XCfn_hcb ip_hcb an_hcb sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_w} MF=1 m=1
+Rdp_hcb ap_hcb in_hcb 1e9
+Rdn_hcb an_hcb ip_hcb 1e9
 XChp_hcb vcm chp_hcb sky130_fd_pr__cap_mim_m3_1 W={ch_w} L={ch_w} MF=1 m=1
 XChn_hcb vcm chn_hcb sky130_fd_pr__cap_mim_m3_1 W={ch_w} L={ch_w} MF=1 m=1
-Rfp_hcb np_hcb chp_hcb {rfa}
-Rfn_hcb nn_hcb chn_hcb {rfa}
+Rfp_hcb ap_hcb chp_hcb {rfa}
+Rfn_hcb an_hcb chn_hcb {rfa}
 * reset (ARST, unity gain)
-xrsa vdd 0 vcm cvd cvc cid cic vdd 0 np_rsa nn_rsa ip_rsa in_rsa op_rsa on_rsa xp_rsa xn_rsa oloop
+xrsa vdd 0 vcm cvd cvc cid cic vdd 0 np_rsa nn_rsa ap_rsa an_rsa ip_rsa in_rsa op_rsa on_rsa xp_rsa xn_rsa oloop
 Vmp_rsa xp_rsa np_rsa 0
 Vmn_rsa xn_rsa nn_rsa 0
-Rap_rsa np_rsa in_rsa {rarst}
-Ran_rsa nn_rsa ip_rsa {rarst}
-xrsb vdd 0 vcm cvd cvc cid cic 0 vdd np_rsb nn_rsb ip_rsb in_rsb op_rsb on_rsb xp_rsb xn_rsb oloop
+Rap_rsa ap_rsa in_rsa {rarst}
+Ran_rsa an_rsa ip_rsa {rarst}
+xrsb vdd 0 vcm cvd cvc cid cic 0 vdd np_rsb nn_rsb ap_rsb an_rsb ip_rsb in_rsb op_rsb on_rsb xp_rsb xn_rsb oloop
 Vmp_rsb xp_rsb np_rsb 0
 Vmn_rsb xn_rsb nn_rsb 0
-Rap_rsb np_rsb in_rsb {rarst}
-Ran_rsb nn_rsb ip_rsb {rarst}
+Rap_rsb ap_rsb in_rsb {rarst}
+Ran_rsb an_rsb ip_rsb {rarst}
 * DC gain at the swing edges: reset copies (C1 state) with a DC differential offset in the tie
-xgp vdd 0 vcm cvd cvc cid cic vdd 0 np_gp nn_gp ip_gp in_gp op_gp on_gp xp_gp xn_gp oloop
+xgp vdd 0 vcm cvd cvc cid cic vdd 0 np_gp nn_gp ap_gp an_gp ip_gp in_gp op_gp on_gp xp_gp xn_gp oloop
 Vmp_gp xp_gp np_gp 0
 Vmn_gp xn_gp nn_gp 0
-Vop_gp np_gp in_gp {1*swing/2}
-Von_gp nn_gp ip_gp {-1*swing/2}
-xgm vdd 0 vcm cvd cvc cid cic vdd 0 np_gm nn_gm ip_gm in_gm op_gm on_gm xp_gm xn_gm oloop
+Vop_gp ap_gp in_gp {1*swing/2}
+Von_gp an_gp ip_gp {-1*swing/2}
+xgm vdd 0 vcm cvd cvc cid cic vdd 0 np_gm nn_gm ap_gm an_gm ip_gm in_gm op_gm on_gm xp_gm xn_gm oloop
 Vmp_gm xp_gm np_gm 0
 Vmn_gm xn_gm nn_gm 0
-Vop_gm np_gm in_gm {-1*swing/2}
-Von_gm nn_gm ip_gm {1*swing/2}
+Vop_gm ap_gm in_gm {-1*swing/2}
+Von_gm an_gm ip_gm {1*swing/2}
 * supply current with the refresh running (4 MHz, non-overlapping C1/C2), reset configuration
 Vc1 c1 0 PULSE({vdd} 0 62.5n 1n 1n 186.5n 250n)
 Vc2 c2 0 PULSE(0 {vdd} 125n 1n 1n 61.5n 250n)
-xck vdd 0 vcm 0 0 0 0 c1 c2 np_ck nn_ck ip_ck in_ck op_ck on_ck np_ck nn_ck oloop
-Rap_ck np_ck in_ck {rarst}
-Ran_ck nn_ck ip_ck {rarst}
+xck vdd 0 vcm 0 0 0 0 c1 c2 np_ck nn_ck ap_ck an_ck ip_ck in_ck op_ck on_ck np_ck nn_ck oloop
+Rap_ck ap_ck in_ck {rarst}
+Ran_ck an_ck ip_ck {rarst}
 
 .save v(op_tra) v(on_tra) v(xp_tra) v(xn_tra) i(vmp_tra) i(vmn_tra) v(op_trb) v(on_trb) v(xp_trb) v(xn_trb) i(vmp_trb) i(vmn_trb)
 .save v(op_hda) v(on_hda) v(xp_hda) v(xn_hda) i(vmp_hda) i(vmn_hda) v(op_hdb) v(on_hdb) v(xp_hdb) v(xn_hdb) i(vmp_hdb) i(vmn_hdb)

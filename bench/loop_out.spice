@@ -26,15 +26,15 @@
 .param csum=10f cwo=20f
 
 * One loop copy: bias (gf_bias, PD low), OTA, CMFB, the loop break and the bench-only DC helper.
-* Ports: supply, VCM, the four injection controls, the CMFB phases, the network side of the break
-* (NP NN), the OTA's inputs (IP IN), the A side (OP ON) and the B side (XP XN) of the break.
+* Ports: supply, VCM, the four injection controls, the CMFB phases, the B side of the break (NP NN:
+* the outputs OUTP/OUTN, where CMFB #2 senses), the OTA's inputs (IP IN), the A side (OP ON) and
+* the B side (XP XN) of the break.
 .subckt oloop VDD VSS VCM CVD CVC CID CIC C1 C2 NP NN IP IN OP ON XP XN
 xb VDD VSS VSS vbn vbp vcn vcp gf_bias
-* ammeters: OTA and CMFB supplies
 Vio VDD vdd_ota 0
 Vic VDD vdd_cmfb 0
 xota vdd_ota VSS IP IN OP ON vbn vbp vcn vcp vcmfb gf_ota
-* loop break at the OTA side of the network: OP/ON = A side, XP/XN = B side (0 V at DC)
+* loop break at the OTA pins: OP/ON = A side, XP/XN = B side (0 V at DC)
 Bvp XP OP V = 0.5*v(CVD) + v(CVC)
 Bvn XN ON V = -0.5*v(CVD) + v(CVC)
 Bip VSS OP I = 0.5*v(CID) + v(CIC)

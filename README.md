@@ -1,0 +1,69 @@
+# gayfeather-cms
+
+gayfeather-cms is one channel of a hybrid soft X-ray imager, as SKY130 (sky130A, 1.8 V devices)
+transistor-level IP. A bonded diode tier sits above it; the channel turns one pixel's sense node
+into a differential voltage by switched-capacitor correlated multiple sampling (CMS): a clamp
+capacitor stores the source-follower level at frame start, a charge-domain accumulator adds eight
+samples after the hit and subtracts eight before it (each taken as the change from the clamp, so
+the pedestal never accumulates), and a flip-around stage hands the ADC one differential value per
+event. It has a power-down pin and a defined wake-up, so the host can gate idle columns.
+
+## Block diagram
+
+```
+ HV (VRST + 18 V)
+   |  sensor (bench model): linearly graded junction, 10.4 fF at 18 V; holes: SN rises
+   SN --+------------------------------------+
+        | gf_pixel                           |
+ VRST --[reset pfet, RSTB]                   |
+        +--|source follower nfet|-- COL --[sink nfet, VBN]
+                       COL --||Ccl 4 pF||-- X --[clamp TG, CLAMP]-- VCM
+   X --> gf_acc: S1 samples X on Cs (250 fF) against VCM; S2 floats Cs across the summing nodes,
+         SGN swaps its plates (before: subtract, after: add) and chops OTA #1; Cf 300 fF a side,
+         ARST resets it
+         --> gf_ota #1 (folded cascode) + gf_cmfb #1 (switched-capacitor CMFB)   [= gf_core]
+   ACCP/ACCN --> gf_fa: flip-around track-and-hold (Ch 500 fF a side)
+         --> gf_ota #2 + gf_cmfb #2 --> OUTP/OUTN, each into the ADC's 1 pF
+   gf_bias (beta multiplier, start-up, PD) --> VBN VBP VCN VCP to all of the above
+   gf_seq (SystemVerilog, 16 MHz) --> RSTB CLAMP ARST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD; READY VALID
+```
+
+Frame (21.19 us, one event): reset 2 us, clamp 1 us, release, 8 samples before, hit slot, 8
+samples after, output; 1 us a sample. The tick table is in `rtl/gf_seq.sv`.
+
+## Results
+
+RESULTS_TABLE
+
+Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):
+ngspice's transient is noiseless and it has no periodic noise analysis.
+
+## Use
+
+The project needs, on the machine: ngspice 45 (with XSPICE's d_cosim and ivlng for Icarus),
+xschem, Icarus Verilog, Tcl, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the project's
+sign-off command. `signoff` supplies the corners, models and cells to every bench and judges each
+figure against the specification's locked limits; **only a last line `SIGNOFF PASS` is signed
+off** (`SIGNOFF OPEN` means that all that fails is on the pending list).
+
+    make channel CORNER=tt     # the whole channel on transistors with the sequencer in the loop; prints gain and INL
+    make test                  # every configuration in signoff/ through `signoff run`, whole (what CI runs)
+
+Also: `make netlist` (xschem leaves to SPICE), `make corners` (every bench at every corner),
+`make mc` (the frame bench under fixed-seed mismatch). `make core`, `make model`,
+`make spectrum` and `make sequencer` are not built yet and say so.
+
+What is not met yet, and every part of the specification not built yet, is listed with its
+figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
+
+## Files
+
+| where | what |
+|---|---|
+| `xschem/` | the leaf cells: gf_pixel, gf_bias, gf_ota, gf_cmfb, gf_acc, gf_fa (schematic and symbol) |
+| `spice/` | the levels above, hand-written: gf_core (accumulator, OTA #1, CMFB #1), gf_channel |
+| `rtl/` | gf_seq, the frame sequencer, and its d_cosim wrapper |
+| `bench/` | one ngspice deck a figure family; `fixture.spice` (channel, sequencer, loads), `sensor.spice`, `timing.spice` |
+| `signoff/` | `channel.toml` (the configuration), the locked `channel.limits.toml`, `pending` |
+| `tests/faults/` | planted design slips, each a patch that a sign-off fault entry applies to a copy |
+| `docs/` | `review.md` (design-review findings and the runs that show them), `design-notes.md` |

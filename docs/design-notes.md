@@ -1,0 +1,50 @@
+# gayfeather-cms: design notes
+
+Each design failure met while building, with its cause and its fix. Newest last.
+
+## Bias (gf_bias)
+1. **Narrow replicas mis-biased the cascodes.** Single narrow devices (an nfet W = 0.5 um, a pfet
+   W = 1 um) used as quarter-current replicas for VCN and VCP were off by up to 0.2 V (narrow-width
+   threshold shift), and a W = 0.5 quarter-current sink carried far less than a quarter of the
+   unit. Fix: four full-size unit devices in series, which run at a quarter of the current at the
+   same current density and track the mirror within about 10 mV over corners.
+2. **PMOS mirror in triode at ss_cold.** A W = 4, L = 0.5 PMOS cascode replica at a quarter of the
+   current underestimated VSG by about 0.15 V, leaving the PMOS mirror at |Vds| = 0.05 V at ss,
+   1.62 V, -40 C. Fix: the same series stack of units as in note 1.
+3. **Slow start-up at ss_cold.** After PD release the start-up took 1.45 us because its injector
+   (0.42/1 with a 0.42/0.5 PD switch) lifted VBN slowly. Fix: both widened to 1/0.5; 1.22 us.
+4. **Source and drain resistances broke `.noise`'s operating point.** The kit symbol's default
+   `nrd = nrs = 0.29/W` gives the BSIM4 instances drain and source resistances that the model
+   resets to 1e3 S ("conductance reset" warnings), which the operating point inside `.noise`
+   could not solve with the rest of the channel (it fell back to a transient operating point in
+   another state, and the SN-to-X gain read 25 % low). Fix: `nrd = nrs = 0` in gf_bias, as in the
+   pixel, accumulator and flip-around (the extracted netlist will carry the real diffusion).
+
+## Switched-capacitor cells (gf_pixel, gf_acc, gf_fa)
+5. **Charge injection on the floating Cs plates (open).** The floating Cs plates jump about
+   -55 mV when S1 opens and -80 mV when S2 opens; the charge drifts the summing nodes' common
+   mode by about 6 mV a frame at ss_cold, and with an ideal amplifier the per-sample gain varied
+   by about 0.5 % there. It is linear (the same gain at 10, 20 and 40 mV steps), and the part that
+   is the same in every sample cancels in before-minus-after. Lining up the nfet and pfet gate
+   edges did not help. Next to try: dummy switches, or smaller switches.
+
+## Sequencer in the loop (d_cosim)
+6. **The sequencer ran at twice the clock rate.** The ADC bridge into d_cosim had
+   `in_low = 0.3 vdd`, `in_high = 0.7 vdd`: between them the bridge outputs X, and in Verilog
+   both 0 -> X and X -> 1 are positive edges, so every clock rise clocked the FSM twice (frames
+   of half length; READY 2.5 us after PD release instead of 5.1 us). Fix: `in_low = in_high =
+   vdd/2`. Seen in a digital-only run of the fixture, by the edges' times against the tick table.
+
+## Benches
+7. **Leakage read too high in the switch bench.** ngspice's default gmin (1e-12 S across each
+   junction) put about 1 pA on every node and hid the real cold leakage. Fix: `.option
+   gmin=1e-15` in bench/switch.spice.
+8. **acc_steps error was numerical.** At reltol 1e-4 the tolerance on a 0.9 V node is 90 uV, about
+   0.5 % of a 20 mV step; the bench printed 1.7 % that was noise. Fix: `.option reltol=1e-5` in
+   that deck.
+9. **The noise bench's operating points.** Besides note 4: a single copy of the whole channel with
+   static phases left floating nodes (the CMFB refresh capacitors' plates with both refresh phases
+   off, the summing nodes in transfer, the flip-around's inputs in hold) that `.noise` could not
+   solve. Fix: one copy of only the blocks each phase involves, the refresh capacitors held in
+   their first phase, bench-only DC paths (1 GOhm; 100 MOhm across Cf in transfer), and
+   `gmin = 1e-11`; each is stated in the deck with its effect on the estimate.
