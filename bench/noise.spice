@@ -64,9 +64,11 @@ rdummyc dmc 0 1k
 * ---- bench-only DC paths (see header) ----
 * .noise solves its own operating point, which failed here at ngspice's default gmin (1e-12 S
 * across each junction) and fell back to a transient one in another state (design notes);
-* 1e-11 S lets gmin stepping finish. It is no noise source, and its corner on the smallest
-* floating node (SN, 12 fF) is about 130 Hz, below the grid.
-.option gmin=1e-11
+* 1e-11 S and 400 iterations (itl1) let it finish for all three copies together. gmin is no
+* noise source, and its corner on the smallest floating node (SN, 12 fF) is about 130 Hz,
+* below the grid. The SN-to-X gain from .noise is checked against an .ac run from the same
+* deck's explicit operating point (gain_check_pct), which a fallback operating point fails.
+.option gmin=1e-11 itl1=400
 * SC CMFB nodes: their refresh solution VCMFB = Vout,cm - VCM + VBN, through 1 GOhm
 bcm1a ncm1a 0 v=(v(xcorea.ooutp)+v(xcorea.ooutn))/2 - v(vcm) + v(vbna)
 rcm1a ncm1a xcorea.vcmfb1 1g
@@ -77,6 +79,9 @@ rcm2c ncm2c xoutc.vcmfb2 1g
 * the sense node floats with the reset off: 100 GOhm to VRST holds it near the reset level
 * against the reset switch's junction leakage (its noise lies below 150 Hz)
 rsna sna vrst 100g
+* the pixel's held sink bias floats with its sample switch off: 1 GOhm to VBN gives it its
+* DC point (corner 0.3 Hz on its 0.5 pF)
+rvbha xfronta.xpix.vbh vbna 1g
 * B: the summing nodes float in transfer; 100 MOhm across each Cf (summing node to its output).
 * With 1 GOhm the operating point inside .noise failed; 100 MOhm makes the feedback resistive
 * below 5 kHz, where the chopped +-1 weights of OTA #1's noise are small (the estimate reads
@@ -90,8 +95,11 @@ rfanc outnc xoutc.fainp 1g
 .control
 * Vectors live in plots; the constants and each line's result are kept in the global 'const' plot.
 op
+ac lin 3 1k 21k
+let gxac = mag(v(xa)[1])*2*pi*frequency[1]*1.602176634e-19
 setplot const
 let tk = op1.tk
+let gxac = ac1.gxac
 let kb = 1.380649e-23
 let q = 1.602176634e-19
 * capacitor values of the cells (see header)
@@ -203,8 +211,11 @@ let clamp_e = sqrt(kb*tk/(ccl+cx))*(1-(1-k)^8)/gx
 
 let noise_e = sqrt(front_e^2 + ota1_e^2 + ota2_e^2 + ktcs_e^2 + arst_e^2 + fa_e^2 + clamp_e^2)
 let gxu = gx*1e6
+* 11 kHz is index 2 of the noise grid and index 1 of the .ac grid
+let gain_check_pct = abs(gx/gxac - 1)*100
 echo "noise: ESTIMATE from .noise on each phase plus kT/C (ngspice has no periodic noise analysis)"
 echo "gain_x_uv_e = $&gxu"
+echo "gain_check_pct = $&gain_check_pct"
 echo "h0 = $&h0"
 echo "front_end_e = $&front_e"
 echo "ota1_e = $&ota1_e"

@@ -34,11 +34,11 @@ noise line) for ~+0.6 fF on SN (Cgs bootstrapped
 by A_SF)} 240 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MCS L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l19 sig_type=std_logic lab=COL}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l20 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l20 sig_type=std_logic lab=vbh}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {MCS: column sink 10 uA: bias contract 2 um per 5
-uA at L = 1} 540 45 0 0 0.15 0.15 {}
+uA at L = 1; gate on the held copy vbh of VBN} 540 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CCL0 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l23 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l24 sig_type=std_logic lab=COL}
@@ -89,3 +89,35 @@ C {devices/lab_pin.sym} 1220 330 0 1 {name=l51 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l52 sig_type=std_logic lab=clb}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l53 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRIn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l60 sig_type=std_logic lab=rstbb}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l61 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l63 sig_type=std_logic lab=VSS}
+T {MRIn, MRIp: minimum inverter, RSTB -> rstbb for
+the sink-bias sample switch} -60 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MRIp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l64 sig_type=std_logic lab=rstbb}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l65 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MSH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l68 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l69 sig_type=std_logic lab=rstbb}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l70 sig_type=std_logic lab=vbh}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l71 sig_type=std_logic lab=VSS}
+T {MSH: sink-bias sample switch, minimum nfet: on
+while RSTB = 0 (reset slot, and PD), off from RSTB's
+rise, one clamp slot before the clamp instant. The
+sink then runs on the held vbh for the frame: VBN's
+noise and the CMFB refresh kicks on VBN stay out of
+COL (they were 20 e of the 44 e front-end estimate
+and a frame-to-frame pedestal of +-6 mV); what is
+frozen on vbh is constant over the frame, which the
+CMS (H(0) = 0) cancels. Gate swing VDD - VBN >= 0.9 V} 540 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CSH model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 570 0 1 {name=l72 sig_type=std_logic lab=vbh}
+C {devices/lab_pin.sym} 900 630 0 1 {name=l73 sig_type=std_logic lab=VSS}
+T {CSH: hold cap 0.5 pF, top plate on vbh: MSH's
+injection (~0.2 fC) moves vbh ~0.3 mV, settled in the
+clamp slot; 1 pA of leakage drifts it 2 uV/us} 840 645 0 0 0.15 0.15 {}
