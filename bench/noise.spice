@@ -10,7 +10,7 @@ gayfeather-cms noise: input-referred noise ESTIMATE (.noise on each phase, CMS w
 *  D. kT/C terms that no .noise sees: Cs at each of 16 samples, ARST's kT/Cf, the flip-around's
 *     kT/Ch, and the clamp's kT/C on X left by the droop (residue).
 * All lines are referred to the sense node with a gain this bench measures itself: the charge gain
-* from SN to X (q / C_SN * A_SF * r, from the .noise transfer at 10 kHz), times the droop sum W and
+* from SN to X (q / C_SN * A_SF * r, from the .noise transfer at 51 kHz), times the droop sum W and
 * 2 Cs / Cf, whose capacitor values are the cells' (Cs 250 fF, Cf 300 fF, Ch 500 fF, Ccl 4 pF;
 * the acc_steps bench measures the droop itself).
 * Each phase is its own copy of the blocks that it involves (gf_front, gf_core, gf_out of
@@ -18,8 +18,10 @@ gayfeather-cms noise: input-referred noise ESTIMATE (.noise on each phase, CMS w
 * whole channel was tried first and its operating point failed inside .noise (design notes). The switched-capacitor
 * CMFB nodes and the accumulator's summing nodes have no DC path in a static phase: bench-only
 * 1 GOhm resistors give them their DC point (the CMFB's through a source equal to its refresh
-* solution); at 1 kHz and above they are far below the capacitors' admittance and add 4kT/R of
-* about 1e-29 A^2/Hz, negligible (the one exception is noted at the summing nodes below).
+* solution). All of them are noiseless (noisy=0): they stand for leakage paths, and a resistor's
+* thermal noise on a floating node (4kT/R into 1/(wC)^2) would be counted by the CMS weights.
+* At 1 kHz and above they are far below the capacitors' admittance (the exceptions are noted
+* at the sense node and the summing nodes below).
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 
@@ -71,31 +73,33 @@ rdummyc dmc 0 1k
 .option gmin=1e-11 itl1=400
 * SC CMFB nodes: their refresh solution VCMFB = Vout,cm - VCM + VBN, through 1 GOhm
 bcm1a ncm1a 0 v=(v(xcorea.ooutp)+v(xcorea.ooutn))/2 - v(vcm) + v(vbna)
-rcm1a ncm1a xcorea.vcmfb1 1g
+rcm1a ncm1a xcorea.vcmfb1 1g noisy=0
 bcm1b ncm1b 0 v=(v(xcoreb.ooutp)+v(xcoreb.ooutn))/2 - v(vcm) + v(vbnb)
-rcm1b ncm1b xcoreb.vcmfb1 1g
+rcm1b ncm1b xcoreb.vcmfb1 1g noisy=0
 bcm2c ncm2c 0 v=(v(outpc)+v(outnc))/2 - v(vcm) + v(vbnc)
-rcm2c ncm2c xoutc.vcmfb2 1g
-* the sense node floats with the reset off: 100 GOhm to VRST holds it near the reset level
-* against the reset switch's junction leakage (its noise lies below 150 Hz)
-rsna sna vrst 100g
+rcm2c ncm2c xoutc.vcmfb2 1g noisy=0
+* the sense node floats with the reset off: 10 GOhm to VRST holds it at the reset level
+* against the reset switch's junction leakage and gmin; X floats with the clamp open: 10 GOhm
+* to VCM (corners 1.3 kHz on SN's 12 fF, 4 Hz on X's 4 pF; the gain is read at 51 kHz)
+rsna sna vrst 10g noisy=0
+rxa xa vcm 10g noisy=0
 * the pixel's held sink bias floats with its sample switch off: 1 GOhm to VBN gives it its
 * DC point (corner 0.3 Hz on its 0.5 pF)
-rvbha xfronta.xpix.vbh vbna 1g
+rvbha xfronta.xpix.vbh vbna 1g noisy=0
 * B: the summing nodes float in transfer; 100 MOhm across each Cf (summing node to its output).
 * With 1 GOhm the operating point inside .noise failed; 100 MOhm makes the feedback resistive
 * below 5 kHz, where the chopped +-1 weights of OTA #1's noise are small (the estimate reads
 * OTA #1's noise there somewhat low).
-rsumpb xcoreb.xacc.sump accpb 100meg
-rsumnb xcoreb.xacc.sumn accnb 100meg
+rsumpb xcoreb.xacc.sump accpb 100meg noisy=0
+rsumnb xcoreb.xacc.sumn accnb 100meg noisy=0
 * C: the flip-around's inputs float under FHLD; 1 GOhm across each Ch (output to input)
-rfapc outpc xoutc.fainn 1g
-rfanc outnc xoutc.fainp 1g
+rfapc outpc xoutc.fainn 1g noisy=0
+rfanc outnc xoutc.fainp 1g noisy=0
 
 .control
 * Vectors live in plots; the constants and each line's result are kept in the global 'const' plot.
 op
-ac lin 3 1k 21k
+ac lin 3 1k 101k
 let gxac = mag(v(xa)[1])*2*pi*frequency[1]*1.602176634e-19
 setplot const
 let tk = op1.tk
@@ -145,9 +149,9 @@ let h0 = mean(c)*length(c)
 noise v(xa) iin lin 20000 1k 100.001Meg
 setplot noise1
 let f = frequency
-* charge gain SN -> X at 11 kHz (index 2), volts per electron
-let zx = onoise_spectrum[2]/inoise_spectrum[2]
-let gx = zx*2*pi*f[2]*const.q
+* charge gain SN -> X at 51 kHz (index 10), volts per electron
+let zx = onoise_spectrum[10]/inoise_spectrum[10]
+let gx = zx*2*pi*f[10]*const.q
 let hr = 0*f
 let hi = 0*f
 let m = 0
@@ -211,7 +215,7 @@ let clamp_e = sqrt(kb*tk/(ccl+cx))*(1-(1-k)^8)/gx
 
 let noise_e = sqrt(front_e^2 + ota1_e^2 + ota2_e^2 + ktcs_e^2 + arst_e^2 + fa_e^2 + clamp_e^2)
 let gxu = gx*1e6
-* 11 kHz is index 2 of the noise grid and index 1 of the .ac grid
+* 51 kHz is index 10 of the noise grid and index 1 of the .ac grid
 let gain_check_pct = abs(gx/gxac - 1)*100
 echo "noise: ESTIMATE from .noise on each phase plus kT/C (ngspice has no periodic noise analysis)"
 echo "gain_x_uv_e = $&gxu"

@@ -48,3 +48,23 @@ Each design failure met while building, with its cause and its fix. Newest last.
    solve. Fix: one copy of only the blocks each phase involves, the refresh capacitors held in
    their first phase, bench-only DC paths (1 GOhm; 100 MOhm across Cf in transfer), and
    `gmin = 1e-11`; each is stated in the deck with its effect on the estimate.
+
+## The whole channel
+10. **INL 0.9 % from a frame-to-frame pedestal: the pixel's sink on the shared VBN.** The first
+    whole-channel run (`signoff sim signoff/channel.toml channel --corner tt`) gave INL 0.89 %
+    (bar 0.5 %). Reading the accumulator after each before-sample showed an X offset of -0.7 to
+    +0.4 mV that decayed with the droop law, different in each frame and repeating every fourth
+    frame (the 4-tick refresh clock against the 339-tick frame); a rerun at reltol 1e-5 gave the
+    same values, so it was no solver error. Cause: CMFB #1's refresh capacitors are charged
+    between VCM and VBN, and each refresh kicks VBN, which the pixel's column sink shares; COL
+    moved after the clamp instant by an amount set by the refresh phase. Fix: the sink's gate
+    samples VBN while RSTB = 0 and holds it on 0.5 pF from RSTB's rise, one clamp slot before the
+    clamp instant (gf_pixel: MSH, CSH). INL at tt went to 0.013 %. The same hold keeps VBN's noise
+    out of COL: in the noise estimate the front-end line fell from 44 e to 23 e.
+11. **The noise estimate counted its own DC-path resistors.** A 100 GOhm resistor holding SN at
+    VRST for the operating point adds 4kT/R into SN's 12 fF, which rises at low frequency and is
+    weighted by the CMS filter like real noise. Fix: every bench-only DC path is noiseless
+    (`noisy=0`). Also: at ss_hot and ff_hot the operating point inside `.noise` failed again and
+    fell back to a transient one (the bench's own gain check read 95 %); X and SN each got a
+    10 GOhm noiseless path to their reference, and the gain is read at 51 kHz, above that
+    resistor's 1.3 kHz corner on SN.
