@@ -44,7 +44,7 @@ channel: build
 
 # Every bench at every corner of the locked limits (no sign-off verdict: `make test` gives that).
 corners: build
-	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd acc_steps switch; do \
+	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd idle acc_steps switch; do \
 	  signoff sim signoff/channel.toml $$b --corner $$c --samples 0 || exit 1; done; done
 
 # The frame bench under fixed-seed mismatch (10 samples at the typical corner, as the gain_sigma row).

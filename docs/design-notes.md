@@ -68,3 +68,11 @@ Each design failure met while building, with its cause and its fix. Newest last.
     fell back to a transient one (the bench's own gain check read 95 %); X and SN each got a
     10 GOhm noiseless path to their reference, and the gain is read at 51 kHz, above that
     resistor's 1.3 kHz corner on SN.
+12. **Noise: attempts on the front-end line (23 to 26 e of the total).** With the sink's bias held
+    (note 10), the estimate is 26.6 e at tt and 29.7 e at ss_hot (bar 30, stretch 20). Tried on a
+    copy of the ff_hot noise run (plain ngspice on its run folder): a sink of 8/2 in place of 4/1
+    (same W/L, four times the gate area against its 1/f) moved the front-end line from 25.8 e to
+    25.0 e; a source follower of 2/1 in place of 1.2/0.8 made it worse (28.2 e: C_SN grew, the
+    gain fell 10 %). Neither was kept. The remaining line is mostly the follower's and the sink's
+    thermal noise over the column's wide band (about 12 e by hand) and the follower's 1/f; the
+    next attempts are a column band limit before the clamp and a lower-noise follower.
