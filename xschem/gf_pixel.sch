@@ -121,3 +121,20 @@ C {devices/lab_pin.sym} 900 630 0 1 {name=l73 sig_type=std_logic lab=VSS}
 T {CSH: hold cap 0.5 pF, top plate on vbh: MSH's
 injection (~0.2 fC) moves vbh ~0.3 mV, settled in the
 clamp slot; 1 pA of leakage drifts it 2 uV/us} 840 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CBL0 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 1 {name=l74 sig_type=std_logic lab=COL}
+C {devices/lab_pin.sym} 1200 630 0 1 {name=l75 sig_type=std_logic lab=VSS}
+T {CBL0-2: column band limit, 3 x 1.0 pF to VSS, top
+plate on COL. Without it COL sees only Ccl in series
+with Cs (~0.3 pF), so the follower's and the sink's
+thermal noise reach every sample over ~40 MHz; with
+3 pF the band is ~4 MHz and the front-end line of the
+noise estimate fell from 25.8 e to 15.4 e (ff_hot).
+COL still settles in ~40 ns (1/gm_SF x 3.3 pF) and
+slews 3 V/us on the 10 uA sink, inside a tick} 1140 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CBL1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 570 0 1 {name=l76 sig_type=std_logic lab=COL}
+C {devices/lab_pin.sym} 1500 630 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=CBL2 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 570 0 1 {name=l78 sig_type=std_logic lab=COL}
+C {devices/lab_pin.sym} 1800 630 0 1 {name=l79 sig_type=std_logic lab=VSS}

@@ -28,21 +28,37 @@ Each design failure met while building, with its cause and its fix. Newest last.
    is the same in every sample cancels in before-minus-after. Lining up the nfet and pfet gate
    edges did not help. Next to try: dummy switches, or smaller switches.
 
+## Amplifiers (gf_ota, gf_cmfb)
+6. **A size with no model bin stopped the simulation.** nfet_01v8 W = 4, nf = 2, L = 1 ends in a
+    fatal "Dsub negative", and nfet_01v8_lvt of the same size in "Pclm". Fix: the bias-contract
+    devices are nf = 1 unit cells, repeated.
+7. **Phase margin lost to the switches in the loop.** With ideal switches the first cut had
+    about 68 deg; with the chopper and ARST switches (7.2 kOhm at ss_cold) in series with OTA #1's
+    input capacitance it fell to 18 to 45 deg (crossover ~150 MHz). Fix: a 750 fF MIM load on
+    each output and the input pair's W from 20 to 10 um; the reset loop is now at least 70.6 deg
+    (ff_hot). The reset margin needs gf_acc's chopper and ARST switches at or under about
+    7.2 kOhm at ss_cold (at 14.4 kOhm the reset loop read 46 deg at ff_hot).
+8. **DC gain too close to 66 dB at ss_hot.** 66.9 dB with 10 uA cascode branches. Fix: 5 uA
+    branches; now at least 68.5 dB over +-0.3 V differential (+-0.15 V a side). Over +-0.3 V a
+    side it falls to 59.8 dB at ss_hot (the PMOS cascode's headroom).
+9. **Slow CMFB convergence.** With Cr = Cc the output common mode's error after 2 us of 4 MHz
+    refresh was 0.78 % of its start, close to the 1 % target. Fix: Cr = 1.25 Cc, now 0.33 %.
+
 ## Sequencer in the loop (d_cosim)
-6. **The sequencer ran at twice the clock rate.** The ADC bridge into d_cosim had
+10. **The sequencer ran at twice the clock rate.** The ADC bridge into d_cosim had
    `in_low = 0.3 vdd`, `in_high = 0.7 vdd`: between them the bridge outputs X, and in Verilog
    both 0 -> X and X -> 1 are positive edges, so every clock rise clocked the FSM twice (frames
    of half length; READY 2.5 us after PD release instead of 5.1 us). Fix: `in_low = in_high =
    vdd/2`. Seen in a digital-only run of the fixture, by the edges' times against the tick table.
 
 ## Benches
-7. **Leakage read too high in the switch bench.** ngspice's default gmin (1e-12 S across each
+11. **Leakage read too high in the switch bench.** ngspice's default gmin (1e-12 S across each
    junction) put about 1 pA on every node and hid the real cold leakage. Fix: `.option
    gmin=1e-15` in bench/switch.spice.
-8. **acc_steps error was numerical.** At reltol 1e-4 the tolerance on a 0.9 V node is 90 uV, about
+12. **acc_steps error was numerical.** At reltol 1e-4 the tolerance on a 0.9 V node is 90 uV, about
    0.5 % of a 20 mV step; the bench printed 1.7 % that was noise. Fix: `.option reltol=1e-5` in
    that deck.
-9. **The noise bench's operating points.** Besides note 4: a single copy of the whole channel with
+13. **The noise bench's operating points.** Besides note 4: a single copy of the whole channel with
    static phases left floating nodes (the CMFB refresh capacitors' plates with both refresh phases
    off, the summing nodes in transfer, the flip-around's inputs in hold) that `.noise` could not
    solve. Fix: one copy of only the blocks each phase involves, the refresh capacitors held in
@@ -50,7 +66,7 @@ Each design failure met while building, with its cause and its fix. Newest last.
    `gmin = 1e-11`; each is stated in the deck with its effect on the estimate.
 
 ## The whole channel
-10. **INL 0.9 % from a frame-to-frame pedestal: the pixel's sink on the shared VBN.** The first
+14. **INL 0.9 % from a frame-to-frame pedestal: the pixel's sink on the shared VBN.** The first
     whole-channel run (`signoff sim signoff/channel.toml channel --corner tt`) gave INL 0.89 %
     (bar 0.5 %). Reading the accumulator after each before-sample showed an X offset of -0.7 to
     +0.4 mV that decayed with the droop law, different in each frame and repeating every fourth
@@ -61,18 +77,21 @@ Each design failure met while building, with its cause and its fix. Newest last.
     samples VBN while RSTB = 0 and holds it on 0.5 pF from RSTB's rise, one clamp slot before the
     clamp instant (gf_pixel: MSH, CSH). INL at tt went to 0.013 %. The same hold keeps VBN's noise
     out of COL: in the noise estimate the front-end line fell from 44 e to 23 e.
-11. **The noise estimate counted its own DC-path resistors.** A 100 GOhm resistor holding SN at
+15. **The noise estimate counted its own DC-path resistors.** A 100 GOhm resistor holding SN at
     VRST for the operating point adds 4kT/R into SN's 12 fF, which rises at low frequency and is
     weighted by the CMS filter like real noise. Fix: every bench-only DC path is noiseless
     (`noisy=0`). Also: at ss_hot and ff_hot the operating point inside `.noise` failed again and
     fell back to a transient one (the bench's own gain check read 95 %); X and SN each got a
     10 GOhm noiseless path to their reference, and the gain is read at 51 kHz, above that
     resistor's 1.3 kHz corner on SN.
-12. **Noise: attempts on the front-end line (23 to 26 e of the total).** With the sink's bias held
-    (note 10), the estimate is 26.6 e at tt and 29.7 e at ss_hot (bar 30, stretch 20). Tried on a
+16. **Noise: attempts on the front-end line (23 to 26 e of the total).** With the sink's bias held
+    (note 14), the estimate is 26.6 e at tt and 29.7 e at ss_hot (bar 30, stretch 20). Tried on a
     copy of the ff_hot noise run (plain ngspice on its run folder): a sink of 8/2 in place of 4/1
     (same W/L, four times the gate area against its 1/f) moved the front-end line from 25.8 e to
     25.0 e; a source follower of 2/1 in place of 1.2/0.8 made it worse (28.2 e: C_SN grew, the
     gain fell 10 %). Neither was kept. The remaining line is mostly the follower's and the sink's
-    thermal noise over the column's wide band (about 12 e by hand) and the follower's 1/f; the
-    next attempts are a column band limit before the clamp and a lower-noise follower.
+    thermal noise over the column's wide band (about 12 e by hand) and the follower's 1/f.
+    Kept: a column band limit, 3 pF of MIM from COL to VSS in gf_pixel (COL otherwise sees only
+    Ccl in series with Cs, ~0.3 pF, a ~40 MHz band). On the same ff_hot copy 1 pF gave 18.3 e and
+    3 pF 15.4 e for the front-end line; through signoff sim noise at ss_hot the total went from
+    29.7 e to 21.2 e, and signoff sim frame at ss_cold still gives 110.5 uV/e.
