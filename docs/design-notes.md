@@ -95,3 +95,8 @@ Each design failure met while building, with its cause and its fix. Newest last.
     Ccl in series with Cs, ~0.3 pF, a ~40 MHz band). On the same ff_hot copy 1 pF gave 18.3 e and
     3 pF 15.4 e for the front-end line; through signoff sim noise at ss_hot the total went from
     29.7 e to 21.2 e, and signoff sim frame at ss_cold still gives 110.5 uV/e.
+    A further try for the stretch bar, not kept: OTA output loads of 1.2 pF in place of 749 fF
+    (gf_ota's CLP, CLN) took OTA #1's line from 12.1 e to 10.9 e and the total at ss_hot from
+    21.2 e to 20.5 e, still over 20 e, for slower transfers (signoff sim noise ss_hot and
+    loop_acc ff_hot, ss_cold on a copy); the stretch row stays on the pending list.
+
