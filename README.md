@@ -33,7 +33,37 @@ samples after, output; 1 us a sample. The tick table is in `rtl/gf_seq.sv`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/channel.toml`, whole, in the CI run on a clean clone of commit
+51fb95d (`.ci/run`, 22 min on 8 cores; verdict SIGNOFF OPEN: everything that fails is on the
+pending list). Every analog block is on transistors, as schematics: no layout is drawn yet, so the
+rows that the specification judges on the extracted core (noise, phase margins) are judged here on
+the schematic, with estimated wire loads (see `signoff/pending`). Corners: tt (1.8 V, 25 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+
+| figure | limit | worst (corner) | status |
+|---|---|---|---|
+| input-referred noise, estimate | <= 30 e rms (stretch 20) | 21.7 e (ff_hot); 19.7 at tt | met; stretch missed |
+| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.067 % (ff_hot) | met, stretch met |
+| conversion gain | 90 to 150 uV/e | 108.4 (ss_hot) to 112.0 (tt) | met at all four corners |
+| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.69 % (tt) | met |
+| accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 78.8 (ff_hot) | met |
+| accumulator OTA phase margin, CM | >= 55 deg | 89.0 (ss_cold) | met |
+| accumulator OTA phase margin, reset | >= 55 deg | 70.6 (ff_hot) | met |
+| output OTA phase margin, DM / CM | >= 55 deg | 73.2 (ff_hot) / 89.5 (ss_cold) | met |
+| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.30 % (ss_hot) | met |
+| bias start-up | <= 5 us | 1.21 us (ss_cold) | met |
+| power-down current | <= 2 uA | 0.37 uA (ff_hot) | met |
+| active power, tt | <= 0.55 mW | 0.145 mW | met |
+| real-number model against transistors | within 2 % | - | not built yet (pending) |
+| sequencer bench, reset test, flow | 0 failures, 0 X, 0 violations, slack >= 0 | - | not built yet (pending) |
+
+The project's own rows in the same run: worst switch on-resistance 19.6 kOhm (<= 20, ss_cold),
+clamp 7.2 kOhm (<= 10); leakage drift over a frame 0.32 mV (<= 1, ss_hot); OTA gain 68.5 dB
+(>= 66, ss_hot); OTA with CMFB 39.7 uA (<= 60, ff_hot); a frame after 20 us of idle with CMFB #2's
+node leaking, 0.03 % from the frame before (<= 1); accumulator steps against the droop law 2.1 %
+(own bar 1 %, a listed miss, ff_hot). Gain fit over the six frames 108.8 to 111.7 uV/e, hold
+ripple in the VALID window 40 uV peak-to-peak at most (ss_cold). Both planted faults (a Cs unit
+count, a disabled start-up injector) were caught.
 
 Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):
 ngspice's transient is noiseless and it has no periodic noise analysis.
