@@ -68,6 +68,21 @@ count, a disabled start-up injector) were caught.
 Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):
 ngspice's transient is noiseless and it has no periodic noise analysis.
 
+## Operating conditions
+
+- Supply 1.62 to 1.98 V, -40 to 85 C; gain and pedestal untrimmed.
+- Host references: VCM = VDD/2, VRST = 1.3 V. VRST must stay at most VDD + 0.3 V while the supply
+  ramps, or the reset pfet's junction forward-biases into its n-well. They see only gates,
+  switches and capacitors.
+- Sensor bias (bench model): HV = VRST + 18 V.
+- Sequencer clock 16 MHz (1 us a sample). A frame takes 338 ticks and with START held high frames
+  follow every 339 ticks (21.19 us). After PD release READY stays low and START is ignored for
+  80 clocks (5 us). The channel output is valid while VALID is high (16 ticks, 4 ticks after FHLD
+  rises).
+- An event is weighted fully only inside the hit slot (ticks 178 to 193 of the frame). Charge that
+  arrives during the after-samples gets a partial weight (it misses the samples taken before it),
+  and charge that arrives during the before-samples is partly subtracted.
+
 ## Use
 
 The project needs, on the machine: ngspice 45 (with XSPICE's d_cosim and ivlng for Icarus),
