@@ -80,8 +80,10 @@ ngspice's transient is noiseless and it has no periodic noise analysis.
   80 clocks (5 us). The channel output is valid while VALID is high (16 ticks, 4 ticks after FHLD
   rises).
 - An event is weighted fully only inside the hit slot (ticks 178 to 193 of the frame). Charge that
-  arrives during the after-samples gets a partial weight (it misses the samples taken before it),
-  and charge that arrives during the before-samples is partly subtracted.
+  arrives during the after-samples gets a partial weight (it misses the samples taken before it);
+  charge that arrives during the before-samples is counted by the later before-samples with the
+  opposite sign, so its weight is smaller and can be negative. These weights follow from the
+  frame; they were not simulated.
 
 ## Use
 
