@@ -113,4 +113,5 @@ figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
 | `bench/` | one ngspice deck a figure family; `fixture.spice` (channel, sequencer, loads), `sensor.spice`, `timing.spice` |
 | `signoff/` | `channel.toml` (the configuration), the locked `channel.limits.toml`, `pending` |
 | `tests/faults/` | planted design slips, each a patch that a sign-off fault entry applies to a copy |
+| `scripts/` | `run_signoff.tcl`: runs `signoff run` on every configuration in signoff/ and ends with `N passed, N failed` (what `make test` calls) |
 | `docs/` | `review.md` (design-review findings and the runs that show them), `design-notes.md` |
