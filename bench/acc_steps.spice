@@ -31,7 +31,7 @@ Vpd pd 0 0
 Xbias vdd 0 pd vbn vbp vcn vcp gf_bias
 
 * device under test
-Xcore vdd 0 x vcm accp accn s1 s2 sgn arst ca1 ca2 pd vbn vbp vcn vcp gf_core
+Xcore vdd 0 x vcm accp accn s1 s2 sgn arst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core
 
 * X: Ccl from the bench source xs (top plate on X), and the bench's clamp switch to VCM
 XCcl0 x xs sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1

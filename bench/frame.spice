@@ -1,13 +1,6 @@
 gayfeather-cms frame: conversion gain and pedestal from a dark frame and a 2000 e frame
-* The whole channel on transistors (bench/fixture.spice) with the sequencer RTL in the loop.
-* PD is released at 1 us and START is held high, so frames run back to back from 5 us after the
-* release (the sequencer ignores START for 80 clocks). Frame 1 is dark (0 e), frame 2 collects
-* 2000 e in its hit slot (bench/timing.spice). The output is read at the middle of each VALID
-* window, the ADC's instant.
-*   gain_uv_e   = (Vd(frame 2) - Vd(frame 1)) / 2000 e, differential, in uV/e
-*   pedestal_mv = Vd(frame 1), the dark frame's differential output, in mV
-*   hit_in_slot = 1 when the charge pulse lies inside its frame's hit slot (after SGN rises and
-*                 before the first after-sample's S1), else 0
+* START held: frames back to back from the end of the wake time; output read mid-VALID
+* hit_in_slot: the charge pulse lies between SGN's rise and the first after-sample
 .include bench/fixture.spice
 .include bench/timing.spice
 

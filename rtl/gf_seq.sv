@@ -7,13 +7,14 @@
 //   clamp = 1, arst = 1, s1 = s2 = sgn = 0, ca1 = ca2 = cb1 = cb2 = 0, ftrk = fhld = 0,
 //   ready = valid = 0. Their release passes a two-flop synchroniser, so the FSM leaves reset on the
 //   2nd rising clock edge after pd falls (rst_n high) and runs from the 3rd.
-//   Wake: ready stays low and start is ignored for 80 clocks of the running FSM; ready rises on the
-//   82nd rising edge after pd falls (5.1 us). ca1/ca2 and cb1/cb2 free-run from the first running
-//   tick; the pixel is kept in reset (rstb = 0, clamp = 1, arst = 1).
+//   Wake: ready stays low and start is ignored for 77 clocks of the running FSM; ready rises on the
+//   79th rising edge after pd falls (at most 4.94 us), so a start pulsed for one clock at 5.00 us
+//   is taken. ca1/ca2 and cb1/cb2 free-run from the first running tick; pixel kept in reset.
 //
 // Frame: starts on the clock edge that sees start = 1 while ready = 1; that edge begins tick 0,
 // and ready falls on it. Ticks t of one frame (338 ticks, 0..337):
-//   reset    t =   0.. 31 (32)  rstb = 0, clamp = 1, arst = 1
+//   reset    t =   0.. 31 (32)  rstb = 0, clamp = 1, arst = 1, s1 = 1: Cs emptied against the
+//                               clamped X, whatever an interrupted frame left on it
 //   clamp    t =  32.. 47 (16)  rstb = 1, clamp = 1, arst = 1
 //   release  t =  48.. 49 ( 2)  clamp falls at 48, arst falls at 49
 //   before   t =  50..177 (8 x 16)  sample tick j = (t - 50) mod 16: s1 j = 0..6, s2 j = 8..14, sgn = 0
@@ -72,7 +73,7 @@ module gf_seq (
 );
 
   // ---- frame constants (ticks) ----
-  localparam int unsigned WAKE_TICKS = 80;   // 5 us at 16 MHz
+  localparam int unsigned WAKE_TICKS = 77;   // ready by 5.0 us, synchroniser included
   localparam int unsigned T_CLAMP    = 32;   // reset 0..31
   localparam int unsigned T_REL      = 48;   // clamp 32..47; clamp falls at 48
   localparam int unsigned T_AREL     = 49;   // arst falls at 49
@@ -182,7 +183,7 @@ module gf_seq (
       rstb     <= in_frame && (t_n >= 9'(T_CLAMP));
       clamp    <= !in_frame || (t_n < 9'(T_REL));
       arst     <= !in_frame || (t_n < 9'(T_AREL));
-      s1       <= samp && (j <= 4'd6);
+      s1       <= (samp && (j <= 4'd6)) || (in_frame && (t_n < 9'(T_CLAMP)));
       s2       <= samp && (j >= 4'd8) && (j <= 4'd14);
       sgn      <= in_frame && (t_n >= 9'(T_HIT));
       ca1      <= (ca_free && ph_n == 2'd0) || (samp && j == 4'd1);

@@ -1,18 +1,16 @@
-* gf_core: the accumulator core of gayfeather-cms, hand-written SPICE above the leaves.
-* It holds gf_acc (Cs, Cf, switches, SGN chopper), OTA #1 (gf_ota) and its SC CMFB (gf_cmfb #1):
-* the part that `make core` will draw. Leaves come from xschem (build/xschem/*.spice).
-*
-* Wire-load capacitors below are ESTIMATES for the not-yet-drawn routing between the leaves
-* (about 0.1 fF/um of metal 2 over ~50 um); they go once gf_core is drawn and extracted.
+* gf_core: the accumulator core (gf_acc, OTA #1, CMFB #1), drawn as one cell.
+* O1P/O1N: OTA #1's outputs; L1P/L1N: the loads they drive (output chopper, CMFB #1), joined in
+* gf_channel, so the loop benches break every loop of OTA #1 there, drawn or not.
+* I1P/I1N (OTA #1's inputs) and CF1 (CMFB #1's node): test pins, open in gf_channel; the loop and
+* noise benches hold their DC through them (1 GOhm), which no port-only bench could otherwise.
 .subckt gf_core VDD VSS X VCM ACCP ACCN S1 S2 SGN ARST CA1 CA2 PD VBN VBP VCN VCP
-* accumulator leaf: its chopper joins the summing nodes to OINP/OINN and ACCP/ACCN to OOUTP/OOUTN
-xacc VDD VSS X VCM ACCP ACCN oinp oinn ooutp ooutn S1 S2 SGN ARST gf_acc
-* OTA #1 (folded cascode) and its switched-capacitor common-mode feedback
-xota1 VDD VSS oinp oinn ooutp ooutn VBN VBP VCN VCP vcmfb1 gf_ota
-xcmfb1 VDD VSS ooutp ooutn VCM VBN vcmfb1 CA1 CA2 PD gf_cmfb
-* wire-load estimates (see above): OTA inputs and outputs to the accumulator's switches
-cw_inp oinp VSS 5f
-cw_inn oinn VSS 5f
-cw_outp ooutp VSS 5f
-cw_outn ooutn VSS 5f
++ O1P O1N L1P L1N I1P I1N CF1
+xacc VDD VSS X VCM ACCP ACCN I1P I1N L1P L1N S1 S2 SGN ARST gf_acc
+xota1 VDD VSS I1P I1N O1P O1N VBN VBP VCN VCP CF1 gf_ota
+xcmfb1 VDD VSS L1P L1N VCM VBN CF1 CA1 CA2 PD gf_cmfb
+* wire-load estimates until the core is extracted (~0.1 fF/um over ~50 um)
+cw_inp I1P VSS 5f
+cw_inn I1N VSS 5f
+cw_outp L1P VSS 5f
+cw_outn L1N VSS 5f
 .ends gf_core

@@ -19,10 +19,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR L=0.15 W=0.42 nf=1 mult=1 ad=0.1
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l12 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=VRST}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {MR: reset, minimum 0.42/0.15: least junction and
-overlap on SN; pfet so a hole-collecting SN
-resets hard (no soft-reset lag); body VDD} -60 45 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=VRST}
+T {MR: reset, minimum 0.42/0.15, hard reset.
+N-well on VRST, its own well: on VDD, VRST up
+before VDD forward-biased it (6 mA, ss_cold)} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MSF L=0.8 W=1.2 nf=1 mult=1 ad=0.348 pd=2.98 as=0.348 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l16 sig_type=std_logic lab=SN}
@@ -124,17 +124,22 @@ clamp slot; 1 pA of leakage drifts it 2 uV/us} 840 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CBL0 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l74 sig_type=std_logic lab=COL}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {CBL0-2: column band limit, 3 x 1.0 pF to VSS, top
-plate on COL. Without it COL sees only Ccl in series
-with Cs (~0.3 pF), so the follower's and the sink's
-thermal noise reach every sample over ~40 MHz; with
-3 pF the band is ~4 MHz and the front-end line of the
-noise estimate fell from 25.8 e to 15.4 e (ff_hot).
-COL still settles in ~40 ns (1/gm_SF x 3.3 pF) and
-slews 3 V/us on the 10 uA sink, inside a tick} 1140 645 0 0 0.15 0.15 {}
+T {CBL0-5: column band limit, 6 x 1.0 pF to VSS.
+Sampled thermal noise of follower and sink goes
+as kT/C here (3 pF: 15.4 e, ff_hot); currents
+held. COL settles in ~45 ns, slews 1.6 V/us} 1140 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CBL1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 570 0 1 {name=l76 sig_type=std_logic lab=COL}
 C {devices/lab_pin.sym} 1500 630 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=CBL2 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l78 sig_type=std_logic lab=COL}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=CBL3 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 570 0 1 {name=l86 sig_type=std_logic lab=COL}
+C {devices/lab_pin.sym} 2100 630 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CBL4 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 570 0 1 {name=l88 sig_type=std_logic lab=COL}
+C {devices/lab_pin.sym} 2400 630 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 600 0 0 {name=CBL5 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 570 0 1 {name=l90 sig_type=std_logic lab=COL}
+C {devices/lab_pin.sym} 2700 630 0 1 {name=l91 sig_type=std_logic lab=VSS}
