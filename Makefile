@@ -9,7 +9,7 @@ CORNERS    := tt ss_cold ss_hot ff_hot
 LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all build netlist seq channel corners mc test core model spectrum sequencer clean
+.PHONY: all build netlist seq layout channel corners mc crossings test core model spectrum sequencer clean
 
 all: netlist
 
@@ -32,7 +32,17 @@ $(SEQ_VVP): rtl/gf_seq.sv rtl/gf_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/gf_seq_cosim.sv rtl/gf_seq.sv
 
-build: netlist seq
+# Drawn cells: one Magic Tcl script a cell, the kit's generators; gf_core.tcl redraws its leaves
+# in its own session, so build/layout/gf_core holds one consistent set of device cells.
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := gf_ota gf_cmfb gf_acc
+layout: $(foreach c,$(DRAWN),build/layout/$(c)/$(c).mag)
+build/layout/%.mag: layout/*.tcl
+	@mkdir -p $(dir $@)
+	$(MAGIC) layout/$(notdir $*).tcl </dev/null >build/layout/$(notdir $*).log 2>&1 || { tail -20 build/layout/$(notdir $*).log; exit 1; }
+	@test -s $@ || { echo "layout of $(notdir $*) not written"; tail -20 build/layout/$(notdir $*).log; exit 1; }
+
+build: netlist seq layout
 
 # One bench at one corner, through signoff (it supplies models, corner, cells).
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel
@@ -47,9 +57,13 @@ corners: build
 	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd idle acc_steps switch; do \
 	  signoff sim signoff/channel.toml $$b --corner $$c --samples 0 || exit 1; done; done
 
-# The frame bench under fixed-seed mismatch (10 samples at the typical corner, as the gain_sigma row).
+# The benches that matching moves, 10 fixed-seed mismatch samples each at tt; writes docs/mismatch.md.
 mc: build
-	signoff sim signoff/channel.toml frame --corner tt
+	tclsh scripts/mismatch.tcl
+
+# Each block's shortest bench at the supply, temperature and passive crossings; writes docs/crossings.md.
+crossings: build
+	tclsh scripts/crossings.tcl
 
 # Every configuration in signoff/, whole, through `signoff run`; ends with 'N passed, N failed'.
 test: build

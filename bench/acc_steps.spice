@@ -1,30 +1,14 @@
-* acc_steps: gf_core (gf_acc + OTA #1 + CMFB #1) samples a fixed step of X 16 times; each step of the output against the droop law
-*
-* X floats as in the channel: a 4 pF MIM Ccl (four 1 pF plates, top plate on X) from the bench
-* source xs; a bench switch holds X at VCM through reset and clamp and opens at the release.
-* Frame of architecture.md section 2 at 16 MHz (tick T = 62.5 ns), bench PWL phases:
-*   reset + clamp 0..3 us (ARST = 1); release: CLAMP falls at 3.0 us, ARST at 3.0625 us;
-*   X steps by XSTEP at 3.09 us (xs steps; Ccl couples it to X);
-*   8 before-samples from 3.125 us (SGN = 0), hit slot 11.125..12.125 us (SGN rises at 11.25 us),
-*   8 after-samples from 12.125 us (SGN = 1); each sample: S1 ticks 0-6, S2 ticks 8-14.
-*   CMFB #1 refresh: CA1/CA2 free-run at 4 MHz (one tick each, a tick apart) until the release;
-*   then once a sample in the S1 half (CA1 tick 3, CA2 tick 5), 4 ticks clear of S2 falling.
-* The deck runs twice, XSTEP = 20 mV and XSTEP = 0, and takes the difference: what is the same in
-* both (pedestal, charge injection, CMFB kicks, OTA offset) drops out, leaving the response to X.
-*   xd_i   X - X(no step) just before sample i's S1 (i = 1..16), and after the last sample
-*   k      measured droop, 1 - (xd_17 / xd_1)^(1/16): the share of X that each S1 takes
-*   s_i    differential step of ACCP - ACCN over sample i's S2 (from just before S2 rises to
-*          0.75 tick after it falls), difference of the two runs
-*   law    s_i = sgn_i A (1 - k)^(i - 1), sgn = -1 before the hit and +1 after; A is the least-squares
-*          amplitude over the 16 samples
-* Prints step_ratio (the s_i / law_i furthest from 1), step_err_pct (its distance from 1 in %),
-* k_droop, and acc_gain = A / ((1 - k) xd_1), the charge gain 2 Cs / Cf as built (1.667 drawn;
-* the X that S1 holds is (1 - k) xd_i after the charge sharing).
+gayfeather-cms acc_steps: gf_core samples a fixed X step 16 times; each step against the droop law
+* X floats on a 4 pF Ccl as in the channel; bench PWL phases of the frame (architecture section 2)
+* two passes, XSTEP = 20 mV and 0; their difference leaves the response to X alone
+* k from X itself: 1 - (xd_17 / xd_1)^(1/16); law s_i = sgn_i A (1 - k)^(i - 1), A least squares
+* step_err_pct: the step furthest from its law; acc_gain = A / ((1 - k) xd_1), 2 Cs / Cf as built
 .include spice/gf_core.spice
 
 .param xstep=20m
 Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
+Vcm vcm_h 0 {vdd/2}
+Rvcm vcm_h vcm 200
 Vpd pd 0 0
 
 * bias: the project's beta multiplier

@@ -24,7 +24,7 @@ vstart start_a 0 pwl(0 {vdd} {tidle} {vdd} {tidle+2n} 0 {tst3-10n} 0 {tst3-8n} {
 vq q 0 pwl(0 0 {thit(2)} 0 {thit(2)+20n} 2 {thit3} 2 {thit3+20n} 4)
 xsens hv sn q gf_sensor
 * the accelerated leakage, drawn from CMFB #2's sense node inside the channel
-ileak xch.xout.vcmfb2 0 1n
+ileak xch.cf2 0 1n
 vt3 t3 0 {thit3}
 
 .tran 2n {t03 + 352*tick}

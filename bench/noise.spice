@@ -1,124 +1,153 @@
 gayfeather-cms noise: input-referred noise ESTIMATE (.noise on each phase, CMS weights, plus kT/C)
-* ngspice transient is noiseless and has no periodic noise analysis, so this is an estimate, made
-* as the architecture's noise budget (section 4.2) lays out:
-*  A. sample phase: the front end (pixel, sink, clamp capacitor, Cs on X) by .noise at X, weighted
-*     by the 17-point CMS vector c (clamp instant + 16 samples, droop recursion, H(0) = 0) on a
-*     linear grid of 5 kHz steps from 1 kHz to 100 MHz, integrated with integ();
-*  B. transfer phase: OTA #1 (with the S2 network) by .noise at ACCP-ACCN, weighted by the
-*     chopped +-1 pattern of the 16 transfers (8 before, 8 after), same grid;
-*  C. output: OTA #2 in hold into 1 pF by .noise at OUTP-OUTN, all of it (it is sampled once);
-*  D. kT/C terms that no .noise sees: Cs at each of 16 samples, ARST's kT/Cf, the flip-around's
-*     kT/Ch, and the clamp's kT/C on X left by the droop (residue).
-* All lines are referred to the sense node with a gain this bench measures itself: the charge gain
-* from SN to X (q / C_SN * A_SF * r, from the .noise transfer at 51 kHz), times the droop sum W and
-* 2 Cs / Cf, whose capacitor values are the cells' (Cs 250 fF, Cf 300 fF, Ch 500 fF, Ccl 4 pF;
-* the acc_steps bench measures the droop itself).
-* Each phase is its own copy of the blocks that it involves (gf_front, gf_core, gf_out of
-* spice/gf_channel.spice, each with its own gf_bias), switches held static; a single copy of the
-* whole channel was tried first and its operating point failed inside .noise (design notes). The switched-capacitor
-* CMFB nodes and the accumulator's summing nodes have no DC path in a static phase: bench-only
-* 1 GOhm resistors give them their DC point (the CMFB's through a source equal to its refresh
-* solution). All of them are noiseless (noisy=0): they stand for leakage paths, and a resistor's
-* thermal noise on a floating node (4kT/R into 1/(wC)^2) would be counted by the CMS weights.
-* At 1 kHz and above they are far below the capacitors' admittance (the exceptions are noted
-* at the sense node and the summing nodes below).
+* ngspice has no periodic noise analysis: each phase is a static copy of its blocks, its .noise
+* weighted by the frame's instants on a 5 kHz grid to 100 MHz (architecture 4.2), plus kT/C.
+*  A  sample phase, front end: v(X, VCM), the 17 droop-recursion weights (H(0) = 0)
+*  B  transfer: OTA #1's summing-node noise v(I1P, I1N), the charge that stays on Cf, chopped
+*  D  OTA #1 in hold, sampled once by the flip-around; C  OTA #2 in hold into 1 pF, once
+*  M  the capacitors each line uses, measured on the cells at 100 kHz (Cs, Cf, Ch, X's total)
+* Referred to SN by gx (SN to X, from A's own .noise), the droop sum W and 2 Cs / Cf.
+* Bench-only DC paths are noiseless and sit far below every capacitor's admittance above 1 kHz.
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 
 vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
+vcm_h vcm_h 0 {vdd/2}
+rvcm vcm_h vcm_p 200
+xvcm vdd 0 vcm_p vcm gf_vcm
 vrst vrst 0 1.3
 vhv hv 0 19.3
 von on 0 {vdd}
-* the sensors collect no charge here
 vq0 q0 0 0
-* absolute temperature of this corner, for the kT/C lines
 btk tk 0 v=temper+273.15
 rtk tk 0 1
 
-* In every phase the CMFB refresh capacitors sit in their first phase (CA1 or CB1 held on: Cr
-* between VCM and VBN), so they are not floating; the CMFB then senses through Cc alone, as it
-* does between refresh pulses.
-* ---- A: sample phase (reset off, clamp open, S1 on: Cs on X; OTA #1 in reset) ----
+* refresh capacitors held in their first phase (CA1 or CB1 on), so no plate floats
+* ---- A: sample phase: reset off, clamp open, S1 on, OTA #1 in reset ----
 xbiasa vdd 0 0 vbna vbpa vcna vcpa gf_bias
 xfronta vdd 0 sna vrst on cola vbna xa 0 vcm gf_front
-xcorea vdd 0 xa vcm accpa accna on 0 0 on on 0 0 vbna vbpa vcna vcpa gf_core
+xcorea vdd 0 xa vcm accpa accna on 0 0 on on 0 0 vbna vbpa vcna vcpa o1pa o1na o1pa o1na i1pa i1na cf1a
++ gf_core
 xsensa hv sna q0 gf_sensor
 iin 0 sna dc 0 ac 1
 
-* ---- B: transfer phase (S2 on, SGN = 0, ARST off); S1 is off, so X is only a source ----
+* ---- B: transfer: S2 on, SGN = 0, ARST off; X only a source ----
 xbiasb vdd 0 0 vbnb vbpb vcnb vcpb gf_bias
-xcoreb vdd 0 xb vcm accpb accnb 0 on 0 0 on 0 0 vbnb vbpb vcnb vcpb gf_core
+xcoreb vdd 0 xb vcm accpb accnb 0 on 0 0 on 0 0 vbnb vbpb vcnb vcpb o1pb o1nb o1pb o1nb i1pb i1nb cf1b
++ gf_core
 vxb xb 0 {vdd/2}
-vdummyb dmb 0 dc 0 ac 0
-rdummyb dmb 0 1k
+vdumb dmb 0 dc 0 ac 0
+rdumb dmb 0 1k
 
-* ---- C: output hold (FHLD on) into the ADC's 1 pF; the accumulator outputs held at VCM ----
+* ---- D: OTA #1 in hold while the flip-around tracks (S1 on keeps the Cs plates defined) ----
+xbiasd vdd 0 0 vbnd vbpd vcnd vcpd gf_bias
+xcored vdd 0 vcm vcm accpd accnd on 0 0 0 on 0 0 vbnd vbpd vcnd vcpd o1pd o1nd o1pd o1nd i1pd i1nd cf1d
++ gf_core
+xoutd vdd 0 accpd accnd outpd outnd on 0 vcm 0 on 0 vbnd vbpd vcnd vcpd outpd outnd i2pd i2nd cf2d
++ gf_out
+cldp outpd 0 1p
+cldn outnd 0 1p
+
+* ---- C: output hold into the ADC's 1 pF; ACCP/ACCN at VCM ----
 xbiasc vdd 0 0 vbnc vbpc vcnc vcpc gf_bias
-xoutc vdd 0 accpc accnc outpc outnc 0 on vcm 0 on 0 vbnc vbpc vcnc vcpc gf_out
-vaccpc accpc vcm 0
-vaccnc accnc vcm 0
+xoutc vdd 0 vcm vcm outpc outnc 0 on vcm 0 on 0 vbnc vbpc vcnc vcpc outpc outnc i2pc i2nc cf2c
++ gf_out
 clcp outpc 0 1p
 clcn outnc 0 1p
-vdummyc dmc 0 dc 0 ac 0
-rdummyc dmc 0 1k
+vdumc dmc 0 dc 0 ac 0
+rdumc dmc 0 1k
 
-* ---- bench-only DC paths (see header) ----
-* .noise solves its own operating point, which failed here at ngspice's default gmin (1e-12 S
-* across each junction) and fell back to a transient one in another state (design notes);
-* 1e-11 S and 400 iterations (itl1) let it finish for all three copies together. gmin is no
-* noise source, and its corner on the smallest floating node (SN, 12 fF) is about 130 Hz,
-* below the grid. The SN-to-X gain from .noise is checked against an .ac run from the same
-* deck's explicit operating point (gain_check_pct), which a fallback operating point fails.
+* ---- M: capacitors. M0 S1 off, M1 S1 on: X's capacitance, and Cs as their difference; M0 also
+* Cf (S2 on, I1P driven, ACCP read at L1N through the chopper); M2: Ch (flip-around tracking) ----
+xbiasm vdd 0 0 vbnm vbpm vcnm vcpm gf_bias
+xfrontm0 vdd 0 snm0 vrst on colm0 vbnm xm0 0 vcm gf_front
+xcorem0 vdd 0 xm0 vcm accpm0 accnm0 0 on 0 0 on 0 0 vbnm vbpm vcnm vcpm o1pm0 o1nm0 l1pm0 l1nm0 i1pm0 i1nm0 cf1m0
++ gf_core
+xfrontm1 vdd 0 snm1 vrst on colm1 vbnm xm1 0 vcm gf_front
+xcorem1 vdd 0 xm1 vcm accpm1 accnm1 on 0 0 on on 0 0 vbnm vbpm vcnm vcpm o1pm1 o1nm1 o1pm1 o1nm1 i1pm1 i1nm1 cf1m1
++ gf_core
+vxm0 xm0 0 dc {vdd/2} ac 1
+vxm1 xm1 0 dc {vdd/2} ac 1
+ccolm0 colm0 0 1u
+ccolm1 colm1 0 1u
+vim0 i1pm0 0 dc {vdd/2} ac 1
+vinm0 i1nm0 0 {vdd/2}
+vlpm0 l1pm0 0 {vdd/2}
+vlnm0 l1nm0 0 {vdd/2}
+xoutm vdd 0 accpm accnm outpm outnm on 0 vcm 0 on 0 vbnm vbpm vcnm vcpm o2pm o2nm i2pm i2nm cf2m
++ gf_out
+vapm accpm 0 dc {vdd/2} ac 1
+vipm i2pm 0 {vdd/2}
+vinm i2nm 0 {vdd/2}
+vanm accnm 0 {vdd/2}
+
+* ---- bench-only DC paths ----
+* gmin 1e-11 and itl1 400: .noise's own operating point failed at the defaults (design notes)
 .option gmin=1e-11 itl1=400
-* SC CMFB nodes: their refresh solution VCMFB = Vout,cm - VCM + VBN, through 1 GOhm
-bcm1a ncm1a 0 v=(v(xcorea.ooutp)+v(xcorea.ooutn))/2 - v(vcm) + v(vbna)
-rcm1a ncm1a xcorea.vcmfb1 1g noisy=0
-bcm1b ncm1b 0 v=(v(xcoreb.ooutp)+v(xcoreb.ooutn))/2 - v(vcm) + v(vbnb)
-rcm1b ncm1b xcoreb.vcmfb1 1g noisy=0
-bcm2c ncm2c 0 v=(v(outpc)+v(outnc))/2 - v(vcm) + v(vbnc)
-rcm2c ncm2c xoutc.vcmfb2 1g noisy=0
-* the sense node floats with the reset off: 10 GOhm to VRST holds it at the reset level
-* against the reset switch's junction leakage and gmin; X floats with the clamp open: 10 GOhm
-* to VCM (corners 1.3 kHz on SN's 12 fF, 4 Hz on X's 4 pF; the gain is read at 51 kHz)
+* CMFB nodes at their refresh solution VCMFB = Vout,cm - VCM + VBN
+bca nca 0 v=(v(o1pa)+v(o1na))/2 - v(vcm) + v(vbna)
+rca nca cf1a 1g noisy=0
+bcb ncb 0 v=(v(o1pb)+v(o1nb))/2 - v(vcm) + v(vbnb)
+rcb ncb cf1b 1g noisy=0
+bcd ncd 0 v=(v(o1pd)+v(o1nd))/2 - v(vcm) + v(vbnd)
+rcd ncd cf1d 1g noisy=0
+bcd2 ncd2 0 v=(v(outpd)+v(outnd))/2 - v(vcm) + v(vbnd)
+rcd2 ncd2 cf2d 1g noisy=0
+bcc ncc 0 v=(v(outpc)+v(outnc))/2 - v(vcm) + v(vbnc)
+rcc ncc cf2c 1g noisy=0
+bcm0 ncm0 0 v=(v(o1pm0)+v(o1nm0))/2 - v(vcm) + v(vbnm)
+rcm0 ncm0 cf1m0 1g noisy=0
+bcm1 ncm1 0 v=(v(o1pm1)+v(o1nm1))/2 - v(vcm) + v(vbnm)
+rcm1 ncm1 cf1m1 1g noisy=0
+bcm2 ncm2 0 v=(v(outpm)+v(outnm))/2 - v(vcm) + v(vbnm)
+rcm2 ncm2 cf2m 1g noisy=0
+* SN at the reset level, X at VCM (10 GOhm: corners 1.3 kHz on SN, 4 Hz on X; gain read at 51 kHz)
 rsna sna vrst 10g noisy=0
 rxa xa vcm 10g noisy=0
-* the pixel's held sink bias floats with its sample switch off: 1 GOhm to VBN gives it its
-* DC point (corner 0.3 Hz on its 0.5 pF)
+rsnm0 snm0 vrst 10g noisy=0
+rsnm1 snm1 vrst 10g noisy=0
+* held sink bias of the pixels (0.5 pF)
 rvbha xfronta.xpix.vbh vbna 1g noisy=0
-* B: the summing nodes float in transfer; 100 MOhm across each Cf (summing node to its output).
-* With 1 GOhm the operating point inside .noise failed; 100 MOhm makes the feedback resistive
-* below 5 kHz, where the chopped +-1 weights of OTA #1's noise are small (the estimate reads
-* OTA #1's noise there somewhat low).
-rsumpb xcoreb.xacc.sump accpb 100meg noisy=0
-rsumnb xcoreb.xacc.sumn accnb 100meg noisy=0
-* C: the flip-around's inputs float under FHLD; 1 GOhm across each Ch (output to input)
-rfapc outpc xoutc.fainn 1g noisy=0
-rfanc outnc xoutc.fainp 1g noisy=0
+rvbhm0 xfrontm0.xpix.vbh vbnm 1g noisy=0
+rvbhm1 xfrontm1.xpix.vbh vbnm 1g noisy=0
+* summing nodes (through the chopper: I1x = SUMx) to their ARST partners; 100 MOhm in B, where
+* 1 GOhm failed the operating point (feedback resistive below 5 kHz, where B's weights are small)
+rsump i1pb accpb 100meg noisy=0
+rsumn i1nb accnb 100meg noisy=0
+rsumpd i1pd accpd 1g noisy=0
+rsumnd i1nd accnd 1g noisy=0
+rsumpm o1pm0 i1pm0 1g noisy=0
+rsumnm o1nm0 i1nm0 1g noisy=0
+* flip-around inputs across Ch in hold
+rfap outpc i2nc 1g noisy=0
+rfan outnc i2pc 1g noisy=0
+rfapm o2pm i2nm 1g noisy=0
+rfanm o2nm i2pm 1g noisy=0
 
 .control
-* Vectors live in plots; the constants and each line's result are kept in the global 'const' plot.
 op
 ac lin 3 1k 101k
-let gxac = mag(v(xa)[1])*2*pi*frequency[1]*1.602176634e-19
+let w = 2*pi*frequency[1]
+let gxac = mag(v(xa)[1])*w*1.602176634e-19
+* capacitances at 101 kHz
+let cx1 = imag(-i(vxm1)[2])/(2*pi*frequency[2])
+let cx0 = imag(-i(vxm0)[2])/(2*pi*frequency[2])
+let cfm = abs(imag(i(vlnm0)[2]))/(2*pi*frequency[2])
+let chm = abs(imag(i(vipm)[2]) + imag(i(vinm)[2]))/(2*pi*frequency[2])
 setplot const
 let tk = op1.tk
 let gxac = ac1.gxac
 let kb = 1.380649e-23
 let q = 1.602176634e-19
-* capacitor values of the cells (see header)
-let cs = 250e-15
-let cf = 300e-15
-let ch = 500e-15
-let ccl = 4e-12
-let cx = 0.2e-12
-let k = cs/(ccl+cs+cx)
+let cs = ac1.cx1 - ac1.cx0
+let cf = ac1.cfm
+let ch = ac1.chm
+let cxt = ac1.cx0
+let k = cs/(cxt + cs)
 let wsum = (1-(1-k)^8)/k
 let g2 = 2*cs/cf
-* the 17 CMS weights c (clamp instant + 16 samples) from the droop recursion
+* 17 CMS weights c (clamp instant + 16 samples), droop recursion
 *   s_i = (x_i - x_0) - k sum_{j<i} s_j,  output = sum_after s_i - sum_before s_i
-* and their instants t (62.5 ns ticks after the clamp instant: sample i opens S1 at tick
-* 9 + 16 (i-1) before the hit slot, 16 ticks later after it)
+* instants t: sample i opens S1 at tick 9 + 16 (i-1) after the clamp instant (after the hit, +16)
 let c = vector(17)*0
 let t = vector(17)*0
 let i = 1
@@ -144,12 +173,11 @@ while i <= 16
 end
 let h0 = mean(c)*length(c)
 
-* ---- A: front end in the sample phase, weighted by c ----
-
-noise v(xa) iin lin 20000 1k 100.001Meg
+* ---- A: front end, weighted by c ----
+noise v(xa,vcm) iin lin 20000 1k 100.001Meg
 setplot noise1
 let f = frequency
-* charge gain SN -> X at 51 kHz (index 10), volts per electron
+* SN to X at 51 kHz (index 10), volts per electron
 let zx = onoise_spectrum[10]/inoise_spectrum[10]
 let gx = zx*2*pi*f[10]*const.q
 let hr = 0*f
@@ -164,13 +192,10 @@ let pa = integ(onoise_spectrum^2*(hr^2 + hi^2))
 let va = pa[length(pa)-1]
 setplot const
 let gx = noise1.gx
-let va = noise1.va
-* a charge of N electrons gives N gx W in the same (X-volt) sum
-let front_e = sqrt(va)/(gx*wsum)
+let front_e = sqrt(noise1.va)/(gx*wsum)
 
-* ---- B: OTA #1 in transfer, chopped: +-1 over the 16 transfers ----
-
-noise v(accpb,accnb) vdummyb lin 20000 1k 100.001Meg
+* ---- B: OTA #1's summing-node noise at each transfer's end, chopped +-1 ----
+noise v(i1pb,i1nb) vdumb lin 20000 1k 100.001Meg
 setplot noise3
 let f = frequency
 let hr = 0*f
@@ -190,39 +215,49 @@ end
 let pb = integ(onoise_spectrum^2*(hr^2 + hi^2))
 let vb = pb[length(pb)-1]
 setplot const
-let vb = noise3.vb
-let ota1_e = sqrt(vb)/(gx*wsum*g2)
+let ota1_e = sqrt(noise3.vb)/(gx*wsum)
 
-* ---- C: OTA #2 in hold into 1 pF, all of it (the ADC samples it once) ----
-
-noise v(outpc,outnc) vdummyc dec 50 1k 1G
+* ---- D and C: sampled once, all of it ----
+noise v(accpd,accnd) vdumc dec 50 1k 1G
 setplot noise5
+let pd = integ(onoise_spectrum^2)
+let vd = pd[length(pd)-1]
+setplot const
+let ota1_fa_e = sqrt(noise5.vd)/(gx*wsum*g2)
+noise v(outpc,outnc) vdumc dec 50 1k 1G
+setplot noise7
 let pc = integ(onoise_spectrum^2)
 let vc = pc[length(pc)-1]
 setplot const
-let vc = noise5.vc
-let ota2_e = sqrt(vc)/(gx*wsum*g2)
+let ota2_e = sqrt(noise7.vc)/(gx*wsum*g2)
 
-* ---- D: kT/C lines ----
-* Cs: kT/Cs in the sum (X-volt units) at each of the 16 samples
+* ---- kT/C lines ----
+* Cs at each of 16 samples; ARST's kT/Cf and the flip-around's kT/Ch, each side; the clamp's
+* kT/C on X left in the sum by the droop
 let ktcs_e = sqrt(16*kb*tk/cs)/(gx*wsum)
-* ARST: kT/Cf on each side, frozen in the sum (differential: 2 kT/Cf)
 let arst_e = sqrt(2*kb*tk/cf)/(gx*wsum*g2)
-* flip-around: kT/Ch on each side (differential: 2 kT/Ch)
 let fa_e = sqrt(2*kb*tk/ch)/(gx*wsum*g2)
-* clamp: kT/(Ccl + Cx) left on X at release; the droop leaves (1 - (1-k)^8) W of it in the sum
-let clamp_e = sqrt(kb*tk/(ccl+cx))*(1-(1-k)^8)/gx
+let clamp_e = sqrt(kb*tk/cxt)*(1-(1-k)^8)/gx
 
-let noise_e = sqrt(front_e^2 + ota1_e^2 + ota2_e^2 + ktcs_e^2 + arst_e^2 + fa_e^2 + clamp_e^2)
+let noise_e = sqrt(front_e^2 + ota1_e^2 + ota1_fa_e^2 + ota2_e^2 + ktcs_e^2 + arst_e^2 + fa_e^2 + clamp_e^2)
 let gxu = gx*1e6
-* 51 kHz is index 10 of the noise grid and index 1 of the .ac grid
 let gain_check_pct = abs(gx/gxac - 1)*100
+let cs_ff = cs*1e15
+let cf_ff = cf*1e15
+let ch_ff = ch*1e15
+let cx_pf = cxt*1e12
 echo "noise: ESTIMATE from .noise on each phase plus kT/C (ngspice has no periodic noise analysis)"
+echo "cs_ff = $&cs_ff"
+echo "cf_ff = $&cf_ff"
+echo "ch_ff = $&ch_ff"
+echo "cx_total_pf = $&cx_pf"
+echo "k_droop = $&k"
 echo "gain_x_uv_e = $&gxu"
 echo "gain_check_pct = $&gain_check_pct"
 echo "h0 = $&h0"
 echo "front_end_e = $&front_e"
 echo "ota1_e = $&ota1_e"
+echo "ota1_fa_e = $&ota1_fa_e"
 echo "ota2_e = $&ota2_e"
 echo "ktc_cs_e = $&ktcs_e"
 echo "ktc_arst_e = $&arst_e"

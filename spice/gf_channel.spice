@@ -27,6 +27,18 @@ cw_fainp I2P VSS 3f
 cw_fainn I2N VSS 3f
 .ends gf_out
 
+.subckt gf_vcm VDD VSS VCM VCMI
+* isolation, 4 x lvt 5/0.15 gated by VDD: keeps VCM off the TGs' p+ (n-wells on VDD) until the
+* supply is up, so VCM before VDD forward-biases nothing
+xiso0 VCMI VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 m=1
+xiso1 VCMI VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 m=1
+xiso2 VCMI VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 m=1
+xiso3 VCMI VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 m=1
+* decoupling, 2 pF: S1 and refresh kicks
+xcd0 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
+xcd1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
+.ends gf_vcm
+
 .subckt gf_channel VDD VSS SN VRST VCM PD RSTB CLAMP ARST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD
 + OUTP OUTN
 * bias: beta multiplier with start-up; PD clamps every bias node
@@ -37,13 +49,5 @@ xcore VDD VSS x vcmi accp accn S1 S2 SGN ARST CA1 CA2 PD vbn vbp vcn vcp o1p o1n
 + gf_core
 xout VDD VSS accp accn OUTP OUTN FTRK FHLD vcmi PD CB1 CB2 vbn vbp vcn vcp OUTP OUTN i2p i2n cf2
 + gf_out
-* VCM isolation, 4 x lvt 5/0.15 gated by VDD: keeps VCM off the TGs' p+ (n-wells on VDD)
-* until the supply is up, so VCM before VDD forward-biases nothing
-xvcmiso vcmi VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=1
-xvcmiso1 vcmi VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=1
-xvcmiso2 vcmi VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=1
-xvcmiso3 vcmi VDD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=1
-* internal VCM decoupling, 2 pF: S1 and refresh kicks
-xcvcm0 vcmi VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
-xcvcm1 vcmi VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
+xvcm VDD VSS VCM vcmi gf_vcm
 .ends gf_channel

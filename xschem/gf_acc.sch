@@ -97,29 +97,6 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l61 sig_type=std_logic lab=s1d}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sig_type=std_logic lab=s1b}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MDS1Cn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l65 sig_type=std_logic lab=s1bx}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l66 sig_type=std_logic lab=s1d}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {MDS1Cn: S1 X-side drivers, L 0.5: ~0.5 ns later,
-so the VCM-side S1 switch opens first (bottom-
-plate sampling)} 1440 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MDS1Cp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l69 sig_type=std_logic lab=s1bx}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l70 sig_type=std_logic lab=s1d}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 600 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MDS1Dn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 570 0 1 {name=l73 sig_type=std_logic lab=s1dx}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l74 sig_type=std_logic lab=s1bx}
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MDS1Dp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l77 sig_type=std_logic lab=s1dx}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l78 sig_type=std_logic lab=s1bx}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MDSGAn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l81 sig_type=std_logic lab=sgb}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l82 sig_type=std_logic lab=SGN}
@@ -392,3 +369,64 @@ C {devices/lab_pin.sym} 1220 2730 0 1 {name=l285 sig_type=std_logic lab=ACCN}
 C {devices/lab_pin.sym} 1180 2700 0 0 {name=l286 sig_type=std_logic lab=sgb}
 C {devices/lab_pin.sym} 1220 2670 0 1 {name=l287 sig_type=std_logic lab=OOUTN}
 C {devices/lab_pin.sym} 1220 2700 0 1 {name=l288 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MDS1Cn L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l289 sig_type=std_logic lab=s1e}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l290 sig_type=std_logic lab=s1d}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l291 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l292 sig_type=std_logic lab=VSS}
+T {MDS1Cn: S1 X-side delay, two inverters L 2.5:
+X side opens 3.9-8.1 ns after the VCM side on the
+schematic, 6.8-14.5 ns extracted (ff_hot to ss_hot;
+bar 2-20 ns): wiring adds ~8 fF a node to the slow
+nodes, so L is centred between the two} 1440 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MDS1Cp L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l293 sig_type=std_logic lab=s1e}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l294 sig_type=std_logic lab=s1d}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l295 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l296 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MDS1Dn L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=l297 sig_type=std_logic lab=s1f}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l298 sig_type=std_logic lab=s1e}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l299 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MDS1Dp L=2.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l301 sig_type=std_logic lab=s1f}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l302 sig_type=std_logic lab=s1e}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l303 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2700 0 0 {name=MNS1An L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2670 0 1 {name=l305 sig_type=std_logic lab=s1bx}
+C {devices/lab_pin.sym} 1480 2700 0 0 {name=l306 sig_type=std_logic lab=s1d}
+C {devices/lab_pin.sym} 1520 2730 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 2700 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {MNS1An: NOR of s1d and its delayed copy:
+X-side enable = S1 + S1 delayed; pull-downs 0.84
+and MDS1E 0.84/1.68: X side closes <= 0.8 ns
+after the VCM side (extracted, ss_cold; bar 1 ns)} 1440 2745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2700 0 0 {name=MNS1Bn L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l309 sig_type=std_logic lab=s1bx}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l310 sig_type=std_logic lab=s1f}
+C {devices/lab_pin.sym} 1820 2730 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 2700 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2700 0 0 {name=MNS1Ap L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2730 0 1 {name=l313 sig_type=std_logic lab=mns1_m}
+C {devices/lab_pin.sym} 2080 2700 0 0 {name=l314 sig_type=std_logic lab=s1d}
+C {devices/lab_pin.sym} 2120 2670 0 1 {name=l315 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 2700 0 1 {name=l316 sig_type=std_logic lab=VDD}
+T {MNS1Ap: s1d pfet at VDD, so the late edge
+(s1f) finds mns1_m charged} 2040 2745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MNS1Bp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l317 sig_type=std_logic lab=s1bx}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l318 sig_type=std_logic lab=s1f}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l319 sig_type=std_logic lab=mns1_m}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3000 0 0 {name=MDS1En L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2970 0 1 {name=l321 sig_type=std_logic lab=s1dx}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l322 sig_type=std_logic lab=s1bx}
+C {devices/lab_pin.sym} 320 3030 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 3000 0 1 {name=l324 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3000 0 0 {name=MDS1Ep L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3030 0 1 {name=l325 sig_type=std_logic lab=s1dx}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l326 sig_type=std_logic lab=s1bx}
+C {devices/lab_pin.sym} 620 2970 0 1 {name=l327 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 3000 0 1 {name=l328 sig_type=std_logic lab=VDD}
