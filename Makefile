@@ -35,7 +35,7 @@ $(SEQ_VVP): rtl/gf_seq.sv rtl/gf_seq_cosim.sv
 # Drawn cells: one Magic Tcl script a cell, the kit's generators; gf_core.tcl redraws its leaves
 # in its own session, so build/layout/gf_core holds one consistent set of device cells.
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := gf_ota gf_cmfb gf_acc
+DRAWN    := gf_ota gf_cmfb gf_acc gf_core
 layout: $(foreach c,$(DRAWN),build/layout/$(c)/$(c).mag)
 build/layout/%.mag: layout/*.tcl
 	@mkdir -p $(dir $@)

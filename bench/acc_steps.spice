@@ -11,8 +11,7 @@ Vcm vcm_h 0 {vdd/2}
 Rvcm vcm_h vcm 200
 Vpd pd 0 0
 
-* bias: the project's beta multiplier
-Xbias vdd 0 pd vbn vbp vcn vcp gf_bias
+.include bench/bias.spice
 
 * device under test
 Xcore vdd 0 x vcm accp accn s1 s2 sgn arst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core

@@ -11,9 +11,7 @@ gayfeather-cms noise: input-referred noise ESTIMATE (.noise on each phase, CMS w
 .include bench/sensor.spice
 
 vdd vdd 0 {vdd}
-vcm_h vcm_h 0 {vdd/2}
-rvcm vcm_h vcm_p 200
-xvcm vdd 0 vcm_p vcm gf_vcm
+vcm vcm 0 {vdd/2}
 vrst vrst 0 1.3
 vhv hv 0 19.3
 von on 0 {vdd}
@@ -22,10 +20,13 @@ btk tk 0 v=temper+273.15
 rtk tk 0 1
 
 * refresh capacitors held in their first phase (CA1 or CB1 on), so no plate floats
-* ---- A: sample phase: reset off, clamp open, S1 on, OTA #1 in reset ----
+* ---- A: sample phase: reset off, clamp open, S1 on, OTA #1 in reset; VCM through the host's
+* 200 Ohm and the macro's own network (its noise reaches X - VCM); the other copies see VCM ideal ----
 xbiasa vdd 0 0 vbna vbpa vcna vcpa gf_bias
-xfronta vdd 0 sna vrst on cola vbna xa 0 vcm gf_front
-xcorea vdd 0 xa vcm accpa accna on 0 0 on on 0 0 vbna vbpa vcna vcpa o1pa o1na o1pa o1na i1pa i1na cf1a
+rvcma vcm vcm_pa 200
+xvcma vdd 0 vcm_pa vcma gf_vcm
+xfronta vdd 0 sna vrst on cola vbna xa 0 vcma gf_front
+xcorea vdd 0 xa vcma accpa accna on 0 0 on on 0 0 vbna vbpa vcna vcpa o1pa o1na o1pa o1na i1pa i1na cf1a
 + gf_core
 xsensa hv sna q0 gf_sensor
 iin 0 sna dc 0 ac 1
@@ -81,10 +82,11 @@ vinm i2nm 0 {vdd/2}
 vanm accnm 0 {vdd/2}
 
 * ---- bench-only DC paths ----
-* gmin 1e-11 and itl1 400: .noise's own operating point failed at the defaults (design notes)
-.option gmin=1e-11 itl1=400
+* gmin 1e-10 and itl1 400: .noise's own operating point failed at 1e-11 with the bottom-plate
+* delay in gf_acc (design notes); gmin's corner on SN's 12 fF is 1.3 kHz, under the weights
+.option gmin=1e-10 itl1=400
 * CMFB nodes at their refresh solution VCMFB = Vout,cm - VCM + VBN
-bca nca 0 v=(v(o1pa)+v(o1na))/2 - v(vcm) + v(vbna)
+bca nca 0 v=(v(o1pa)+v(o1na))/2 - v(vcma) + v(vbna)
 rca nca cf1a 1g noisy=0
 bcb ncb 0 v=(v(o1pb)+v(o1nb))/2 - v(vcm) + v(vbnb)
 rcb ncb cf1b 1g noisy=0
@@ -102,26 +104,27 @@ bcm2 ncm2 0 v=(v(outpm)+v(outnm))/2 - v(vcm) + v(vbnm)
 rcm2 ncm2 cf2m 1g noisy=0
 * SN at the reset level, X at VCM (10 GOhm: corners 1.3 kHz on SN, 4 Hz on X; gain read at 51 kHz)
 rsna sna vrst 10g noisy=0
-rxa xa vcm 10g noisy=0
+rxa xa vcma 10g noisy=0
 rsnm0 snm0 vrst 10g noisy=0
 rsnm1 snm1 vrst 10g noisy=0
 * held sink bias of the pixels (0.5 pF)
 rvbha xfronta.xpix.vbh vbna 1g noisy=0
 rvbhm0 xfrontm0.xpix.vbh vbnm 1g noisy=0
 rvbhm1 xfrontm1.xpix.vbh vbnm 1g noisy=0
-* summing nodes (through the chopper: I1x = SUMx) to their ARST partners; 100 MOhm in B, where
-* 1 GOhm failed the operating point (feedback resistive below 5 kHz, where B's weights are small)
+* summing nodes (through the chopper: I1x = SUMx) to their ARST partners, 100 MOhm: 1 GOhm
+* failed the operating point (feedback resistive below 5 kHz, where the weights are small)
 rsump i1pb accpb 100meg noisy=0
 rsumn i1nb accnb 100meg noisy=0
-rsumpd i1pd accpd 1g noisy=0
-rsumnd i1nd accnd 1g noisy=0
-rsumpm o1pm0 i1pm0 1g noisy=0
-rsumnm o1nm0 i1nm0 1g noisy=0
+rsumpd i1pd accpd 100meg noisy=0
+rsumnd i1nd accnd 100meg noisy=0
+* M's open OTAs loaded to VCM, so their outputs stay off the rails
+rsumpm o1pm0 vcm 1meg noisy=0
+rsumnm o1nm0 vcm 1meg noisy=0
 * flip-around inputs across Ch in hold
 rfap outpc i2nc 1g noisy=0
 rfan outnc i2pc 1g noisy=0
-rfapm o2pm i2nm 1g noisy=0
-rfanm o2nm i2pm 1g noisy=0
+rfapm o2pm vcm 1meg noisy=0
+rfanm o2nm vcm 1meg noisy=0
 
 .control
 op
@@ -174,7 +177,7 @@ end
 let h0 = mean(c)*length(c)
 
 * ---- A: front end, weighted by c ----
-noise v(xa,vcm) iin lin 20000 1k 100.001Meg
+noise v(xa,vcma) iin lin 20000 1k 100.001Meg
 setplot noise1
 let f = frequency
 * SN to X at 51 kHz (index 10), volts per electron

@@ -8,9 +8,4 @@
 xacc VDD VSS X VCM ACCP ACCN I1P I1N L1P L1N S1 S2 SGN ARST gf_acc
 xota1 VDD VSS I1P I1N O1P O1N VBN VBP VCN VCP CF1 gf_ota
 xcmfb1 VDD VSS L1P L1N VCM VBN CF1 CA1 CA2 PD gf_cmfb
-* wire-load estimates until the core is extracted (~0.1 fF/um over ~50 um)
-cw_inp I1P VSS 5f
-cw_inn I1N VSS 5f
-cw_outp L1P VSS 5f
-cw_outn L1N VSS 5f
 .ends gf_core
