@@ -3,6 +3,7 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER     ?= tt
 CORNERS    := tt ss_cold ss_hot ff_hot
@@ -54,7 +55,7 @@ channel: build
 
 # Every bench at every corner of the locked limits (no sign-off verdict: `make test` gives that).
 corners: build
-	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd idle acc_steps switch; do \
+	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd acc_steps switch ota; do \
 	  signoff sim signoff/channel.toml $$b --corner $$c --samples 0 || exit 1; done; done
 
 # The benches that matching moves, 10 fixed-seed mismatch samples each at tt; writes docs/mismatch.md.
@@ -69,6 +70,14 @@ crossings: build
 test: build
 	@tclsh scripts/run_signoff.tcl
 
-core model spectrum sequencer:
-	@echo "make $@: not built yet (see signoff/pending: the core layout, the real-number model and" \
-	  "spectrum, and the sequencer's own bench, reset test and flow are later work)"; exit 1
+# The drawn core: each drawn cell's own sign-off (DRC, LVS, extraction, its bench), then the rows
+# that the specification judges on the extracted core, at CORNER; a picture of the core.
+core: build
+	@set -o pipefail; for c in gf_ota gf_cmfb gf_acc gf_core; do signoff run signoff/$$c.toml | tail -n 1 || exit 1; done
+	signoff sim signoff/channel.toml noise loop_acc loop_out acc_steps --corner $(CORNER) --samples 0 --out build/core.$(CORNER)
+	signoff extract signoff/gf_core.toml gf_core
+	$(PYTHON_EXE) scripts/layout_png.py build/extracted/gf_core.gds docs/gf_core.png 1200
+
+model spectrum sequencer:
+	@echo "make $@: not built yet (see signoff/pending: the real-number model and spectrum, and" \
+	  "the sequencer's own bench, reset test and flow are later work)"; exit 1

@@ -1,15 +1,9 @@
-gayfeather-cms channel: the whole channel on transistors, six frames, gain fit, INL, power, ripple
-* The whole channel (bench/fixture.spice: every analog block on transistors, the sequencer RTL in
-* d_cosim, the sensor model, the ADC's 1 pF loads) with a 1 MHz sample clock (16 MHz master).
-* PD is released at 1 us and START is held high, so six frames run back to back from 5 us after
-* the release; frame k collects N_k = 0, 100, 300, 1000, 2000, 3000 e in its hit slot
-* (bench/timing.spice). Each output is read at the middle of its VALID window (the ADC's instant).
-*   gain_fit_uv_e  slope of the least-squares line through the frames of 100 to 3000 e, uV/e
-*   inl_pct        largest distance of those frames from that line, in % of the fit's 3000 e span
-*   power_mw       mean power from VDD and the host references (VCM, VRST) over frames 2 to 6,
-*                  the sensor's HV not counted
-*   hold_ripple_uv peak-to-peak of the differential output over frame 6's VALID window
-*   pedestal_mv    the dark frame's differential output
+gayfeather-cms channel: the whole channel, six frames of 0 to 3000 e; gain fit, INL, power, ripple
+* START held: frames back to back from the end of the wake time; each read mid-VALID; the first,
+* dark frame is the wake frame, so the fit over 100 to 3000 e sees settled frames only
+* inl_pct: the largest distance from the least-squares line, in % of its 3000 e span
+* power_mw: mean from VDD and the host references over frames 2 to 6 (HV not counted)
+* hold_ripple_uv: peak-to-peak of the output over frame 6's VALID window
 .include bench/fixture.spice
 .include bench/timing.spice
 

@@ -25,7 +25,8 @@ let vdo = v(outp) - v(outn)
 meas tran vd1 find vdo at=$&tr1
 meas tran vd2 find vdo at=$&tr2
 meas tran tsg2 when v(sgn)=0.8 rise=2
-meas tran ts1a when v(s1)=0.8 rise=25
+* S1 rises 17 times a frame (reset slot and 16 samples): the 27th is frame 2's first after-sample
+meas tran ts1a when v(s1)=0.8 rise=27
 let gain_uv_e = (vd2 - vd1)/2000*1e6
 let pedestal_mv = vd1*1e3
 let hit_in_slot = (th gt tsg2) * (th + 20e-9 lt ts1a)

@@ -4,7 +4,7 @@ gayfeather-cms noise: input-referred noise ESTIMATE (.noise on each phase, CMS w
 *  A  sample phase, front end: v(X, VCM), the 17 droop-recursion weights (H(0) = 0)
 *  B  transfer: OTA #1's summing-node noise v(I1P, I1N), the charge that stays on Cf, chopped
 *  D  OTA #1 in hold, sampled once by the flip-around; C  OTA #2 in hold into 1 pF, once
-*  M  the capacitors each line uses, measured on the cells at 100 kHz (Cs, Cf, Ch, X's total)
+*  M  the capacitors each line uses, measured on the cells at 401 kHz (Cs, Cf, Ch, X's total)
 * Referred to SN by gx (SN to X, from A's own .noise), the droop sum W and 2 Cs / Cf.
 * Bench-only DC paths are noiseless and sit far below every capacitor's admittance above 1 kHz.
 .include spice/gf_channel.spice
@@ -102,11 +102,13 @@ bcm1 ncm1 0 v=(v(o1pm1)+v(o1nm1))/2 - v(vcm) + v(vbnm)
 rcm1 ncm1 cf1m1 1g noisy=0
 bcm2 ncm2 0 v=(v(outpm)+v(outnm))/2 - v(vcm) + v(vbnm)
 rcm2 ncm2 cf2m 1g noisy=0
-* SN at the reset level, X at VCM (10 GOhm: corners 1.3 kHz on SN, 4 Hz on X; gain read at 51 kHz)
-rsna sna vrst 10g noisy=0
-rxa xa vcma 10g noisy=0
-rsnm0 snm0 vrst 10g noisy=0
-rsnm1 snm1 vrst 10g noisy=0
+* SN at the reset level, X at VCM: 1 GOhm (corners 13 kHz on SN, 40 Hz on X; gain read at
+* 201 kHz); with 10 GOhm the operating point failed at the hot corners and fell back to a
+* transient one with the sink off (design notes)
+rsna sna vrst 1g noisy=0
+rxa xa vcma 1g noisy=0
+rsnm0 snm0 vrst 1g noisy=0
+rsnm1 snm1 vrst 1g noisy=0
 * held sink bias of the pixels (0.5 pF)
 rvbha xfronta.xpix.vbh vbna 1g noisy=0
 rvbhm0 xfrontm0.xpix.vbh vbnm 1g noisy=0
@@ -128,10 +130,10 @@ rfanm o2nm vcm 1meg noisy=0
 
 .control
 op
-ac lin 3 1k 101k
+ac lin 3 1k 401k
 let w = 2*pi*frequency[1]
 let gxac = mag(v(xa)[1])*w*1.602176634e-19
-* capacitances at 101 kHz
+* capacitances at 401 kHz
 let cx1 = imag(-i(vxm1)[2])/(2*pi*frequency[2])
 let cx0 = imag(-i(vxm0)[2])/(2*pi*frequency[2])
 let cfm = abs(imag(i(vlnm0)[2]))/(2*pi*frequency[2])
@@ -180,9 +182,9 @@ let h0 = mean(c)*length(c)
 noise v(xa,vcma) iin lin 20000 1k 100.001Meg
 setplot noise1
 let f = frequency
-* SN to X at 51 kHz (index 10), volts per electron
-let zx = onoise_spectrum[10]/inoise_spectrum[10]
-let gx = zx*2*pi*f[10]*const.q
+* SN to X at 201 kHz (index 40), volts per electron
+let zx = onoise_spectrum[40]/inoise_spectrum[40]
+let gx = zx*2*pi*f[40]*const.q
 let hr = 0*f
 let hi = 0*f
 let m = 0

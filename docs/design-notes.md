@@ -100,3 +100,49 @@ Each design failure met while building, with its cause and its fix. Newest last.
     21.2 e to 20.5 e, still over 20 e, for slower transfers (signoff sim noise ss_hot and
     loop_acc ff_hot, ss_cold on a copy); the stretch row stays on the pending list.
 
+
+## Corners, mismatch and the drawn core (second issue)
+17. **A frame after a mid-frame power-down carried the old frame's charge.** PD at tick 250 left
+    the charge of an after-sample on the floating Cs, and no phase emptied it before the next
+    frame's first S1 (architecture 2 asks for it in the reset). Fix: gf_seq holds S1 high through
+    each frame's reset slot, with X clamped to VCM, so Cs is emptied whatever came before.
+    `power` bench, own row `pd_midframe`: 0.20 % at tt (`signoff sim signoff/channel.toml power
+    --corner tt`, schematic leaves).
+18. **VRST before VDD forward-biased the reset pfet's junction (6 mA).** Its n-well was on VDD.
+    Fix: the reset pfet in an n-well of its own on VRST (no junction of it sees another supply).
+    VCM before VDD would do the same to every lvt TG's p+ on VCM: gf_channel now reaches VCM
+    through four lvt nfets gated by VDD (gf_vcm) with 2 pF of its own MIM behind them, so VCM
+    meets no p+ until VDD is up. `power` bench, own row `ref_current`: 7.9 uA peak at tt, which is
+    the displacement current of the macro's capacitors on VCM when the references move (1 us
+    ramps then; the bench now ramps in 4 us).
+19. **READY came 5.1 us after PD fell.** Fix: WAKE_TICKS 80 to 77; READY now rises on the 79th
+    clock edge (at most 4.94 us), so a START pulsed for one clock at +5.00 us is taken (`wakeup`
+    bench, own row `wakeup_start`).
+20. **The noise bench's own operating point.** With the bottom-plate delay in gf_acc and the
+    VRST well in the pixel, `.noise` could no longer solve its operating point at ngspice's
+    gmin of 1e-11, and fell back to a transient one in which the pixel's held sink bias never
+    charged (the sink off, SN-to-X gain 0.02 uV/e; the bench's own gain check read 99.8 %). A
+    plain `op` of the same deck converged, `.noise`'s did not. Fix: gmin 1e-10, 100 MOhm
+    summing-node paths in every copy whose OTA is not in reset, the measuring copies' open OTAs
+    loaded by 1 MOhm, and SN and X held by 1 GOhm instead of 10 GOhm (the gain read at 201 kHz,
+    above that corner). Newton then converges at all four corners without the transient
+    fallback (a copy of each corner's deck, op and a 11-point .noise).
+21. **Layout rules that set the core's floorplan.** gf_core's first wiring put metal3 and via2
+    within 1.34 um of CMFB #1's MIMs (capm.11, capm.2b_a) and shorted CA1 and CA2 to its refresh
+    capacitors' metal3 through via2s on its bottom pins (LVS). Fix: the CMFB's bottom pins leave
+    on metal2, L1N runs over the CMFB, and the CMFB sits 1 um lower. Moving it left its VDD strap
+    at the old height (LVS: the CMFB's n-well on a net of its own); the strap now follows the
+    CMFB's origin.
+22. **The bottom-plate delay doubled once drawn.** Wiring added 7 to 14 fF on the delay chain:
+    the X side opened 18.3 ns after the VCM side at ss_cold (10.3 ns on the schematic) and
+    closed 1.02 ns late. Fix: L 3 to 2.5 um in the delay inverters, wider NOR pull-downs; drawn:
+    6.8 to 14.5 ns to open, at most 0.79 ns to close (gf_acc's scratch bench, four corners).
+    Also in gf_acc: pa coupled 7.0 fF to SUMP against 5.5 fF to SUMN (the order of the lines at
+    the axis); reordered, 5.74 / 5.52 fF.
+23. **gf_cmfb: contacts and clock coupling.** Neighbouring guard rings 30 nm apart with
+    contact grids that did not line up (licon.1 to licon.3): side contacts off, gaps filled
+    with tap. The clock inverters' outputs ran beside the VCMFB lines (1.8 fF from C1B); moved
+    to the inner side, 0.59 fF.
+24. **gf_ota's own bench settled on a false point.** An unclamped high-gain common-mode source
+    let the DC sweep settle with VCMFB at kilovolts (7 dB of gain). Fix: the bench loop refers
+    to VBN, gain 1e3, clamped to the rails.
