@@ -76,11 +76,23 @@ end
 if lo * hi = 0
   let gmin = 1
 end
+* output range: the differential swing, either side of zero, over which the gain stays >= 60 dB
+let rng = 10
+let k = 2
+while k < n - 1
+  if g[k] < 1000
+    if abs(vod[k]) < rng
+      let rng = abs(vod[k])
+    end
+  end
+  let k = k + 1
+end
 let a0_db = db(g0)
 let a0_swing_db = db(gmin)
 let iota_ua = iota*1e6
 echo "a0_db = $&a0_db"
 echo "a0_swing_db = $&a0_swing_db"
 echo "iota_ua = $&iota_ua"
+echo "range_60db_v = $&rng"
 .endc
 .end

@@ -11,9 +11,10 @@ gayfeather-cms wakeup: power-up in either order, wake-up, a power-down mid-frame
 .include bench/sensor.spice
 .param tick = 62.5n
 .param tf = {339*tick}
-* PD released at 27 us, on the clock phase of the other decks; frame 1 at the 80th edge
+* PD released at 27 us, on the clock phase of the other decks; the START pulse is taken on the
+* 81st edge, frame 1's tick 0
 .param tpd = 27u
-.param t1 = {27031.25n + 79*tick}
+.param t1 = {27031.25n + 80*tick}
 .param t4 = {t1 + 3*tf}
 .param tcut = {t4 + 250*tick + 5n}
 .param t5 = {t4 + 363*tick}

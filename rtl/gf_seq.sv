@@ -29,14 +29,15 @@
 //   period is 339 ticks = 21.1875 us (338 ticks of frame + 1 idle tick in which ready is high).
 //
 // Switched-capacitor CMFB refresh clocks: two non-overlapping phases, period 4 ticks
-// (phase 1 high one tick, low one tick, phase 2 high one tick, low one tick). The free-running
-// pattern comes from a 2-bit counter ph that runs from reset release: phase 1 at ph = 0, phase 2
-// at ph = 2. Every change of source below happens after a tick in which both phases are low.
+// (phase 1 high one tick, low one tick, phase 2 high one tick, low one tick). Outside frames the
+// pattern comes from a 2-bit counter ph that runs from reset release (phase 1 at ph = 0, phase 2
+// at ph = 2); inside a frame it is locked to the tick (phase 1 at t = 1 mod 4, phase 2 at t = 3
+// mod 4). Every change of source below happens after a tick in which both phases are low.
 //   CMFB #1 (ca1, ca2), R6:
 //   - free-running from pd release until the first frame's release tick, and whenever no frame
 //     runs (wake, idle: the pixel and OTA #1 are in reset then);
-//   - in a frame's reset and clamp: free-running for t = 0..43, none t = 44..49, so the last
-//     pulse ends 4 ticks before the release (clamp falls, then arst freezes Cf's charge);
+//   - in a frame's reset and clamp: t = 0..43 (ca2's last pulse at t = 43), none t = 44..49, so
+//     the last pulse ends 4 ticks before the release (clamp falls, then arst freezes Cf's charge);
 //   - in each sample: ca1 at j = 1 and ca2 at j = 3 (the s1 half), i.e. 12 ticks before s2 falls
 //     and never within 4 ticks of s2 or ftrk falling;
 //   - none in the release, hit and output slots.
@@ -150,6 +151,11 @@ module gf_seq (
 
   logic ca_free;
   assign ca_free = !in_frame || (t_n < 9'(T_CA_END));
+  // refresh phase: free-running outside frames, locked to the frame's tick inside one (phase 1 at
+  // t = 1 mod 4, phase 2 at t = 3 mod 4), so every frame's reset and hold see the same refresh
+  // edges; a free-running phase moved the pedestal frame to frame (design notes)
+  logic [1:0] rph;
+  assign rph = in_frame ? (t_n[1:0] + 2'd3) : ph_n;
 
   always_ff @(posedge clk or negedge srst_n) begin
     if (!srst_n) begin
@@ -186,10 +192,10 @@ module gf_seq (
       s1       <= (samp && (j <= 4'd6)) || (in_frame && (t_n < 9'(T_CLAMP)));
       s2       <= samp && (j >= 4'd8) && (j <= 4'd14);
       sgn      <= in_frame && (t_n >= 9'(T_HIT));
-      ca1      <= (ca_free && ph_n == 2'd0) || (samp && j == 4'd1);
-      ca2      <= (ca_free && ph_n == 2'd2) || (samp && j == 4'd3);
-      cb1      <= (cb_run_n && ph_n == 2'd0) || (in_frame && t_n == 9'(T_OUT));
-      cb2      <= (cb_run_n && ph_n == 2'd2) || (in_frame && t_n == 9'(T_OUT + 2));
+      ca1      <= (ca_free && rph == 2'd0) || (samp && j == 4'd1);
+      ca2      <= (ca_free && rph == 2'd2) || (samp && j == 4'd3);
+      cb1      <= (cb_run_n && rph == 2'd0) || (in_frame && t_n == 9'(T_OUT));
+      cb2      <= (cb_run_n && rph == 2'd2) || (in_frame && t_n == 9'(T_OUT + 2));
       ftrk     <= in_frame && (t_n >= 9'(T_OUT)) && (t_n < 9'(T_FTRK_END));
       if (in_frame && t_n == 9'(T_FHLD))        fhld <= 1'b1;
       else if (in_frame && t_n == 9'(T_OUT - 1)) fhld <= 1'b0;

@@ -10,8 +10,6 @@ foreach {opt val} $argv {
         default { puts stderr "usage: tclsh scripts/mismatch.tcl ?--benches a,b? ?--samples N?"; exit 2 }
     }
 }
-# output range the ADC sees, differential: the OTA's gain row's swing
-set range_v 0.3
 set full_e 3000
 
 # [[spec]] rows, one line a key
@@ -203,9 +201,28 @@ if {$rc != 0 && $failed == 0 && ![llength [lsearch -all -regexp $lines {^row \S+
     incr failed
 }
 
+# output range: the ota bench's differential swing with the gain >= 60 dB, worst of the corners
+set range_v {}
+set rcmd [list signoff sim signoff/channel.toml ota --samples 0 -j 4 --out build/mismatch_ota]
+if {![catch {exec {*}$rcmd 2>@1} rout]} {
+    foreach line [split $rout \n] {
+        if {[regexp {^ota (\S+): .*range_60db_v=([-0-9.e+]+)} $line -> c r]} { lappend range_v $r; lappend range_at $c }
+    }
+}
+if {[llength $range_v] == 4} {
+    set rmin [tcl::mathfunc::min {*}$range_v]
+    set range_c [lindex $range_at [lsearch -exact $range_v $rmin]]
+    set range_v $rmin
+} else {
+    set range_v {}
+    incr failed
+}
+
 # pedestal plus the full-scale swing against the output range
 set para {}
-if {[dict exists $frame pedestal_mv] && [dict exists $frame gain_uv_e]} {
+if {$range_v eq ""} {
+    lappend para "**Error**: the ota bench gave no output range at the four corners (`[join $rcmd]`)."
+} elseif {[dict exists $frame pedestal_mv] && [dict exists $frame gain_uv_e]} {
     lassign [dict get $frame pedestal_mv] ped ids
     lassign [dict get $frame gain_uv_e] gain
     set abs [lmap p $ped {expr {abs($p)}}]
@@ -235,7 +252,7 @@ puts $f ""
 puts $f "# Mismatch at the typical corner"
 puts $f ""
 puts $f "The benches that matching moves, each run under $samples fixed-seed mismatch samples (seeds 1 to $samples) at tt\
-(1.8 V, 25 C) on schematic leaves, and once without mismatch. For each figure: the run without\
+(1.8 V, 25 C), with the drawn cells (gf_core, gf_ota, gf_cmfb) extracted and the rest schematic, and once without mismatch. For each figure: the run without\
 mismatch, the mean and sigma (n - 1) of the samples, and the worst sample (against a row, the one\
 with the least margin; with no row, the one farthest from the mean). A row without samples is held\
 to every sample by this script; a row with samples shows signoff's statistic from values.csv. Not a sign-off."
@@ -254,10 +271,10 @@ puts $f [join $md \n]
 puts $f ""
 puts $f "## Pedestal and swing against the output range"
 puts $f ""
-puts $f "Output range taken: +-$range_v V differential (OUTP - OUTN), the swing over which the OTA's\
-gain row (ota_gain, at least 66 dB) is set (architecture section 3; design notes, 8: +-0.15 V a\
-side). Assumption: the ADC sees the flip-around output, OTA #2 of the same cell, within that swing;\
-the project states no ADC input range. The bar is where the gain is specified, not a clip."
+puts $f "Output range taken: +-[expr {$range_v eq {} ? {?} : [format %.3f $range_v]}] V differential (OUTP - OUTN), the swing\
+over which gf_ota's small-signal gain stays at or above 60 dB, the worst of the four corners\
+([expr {$range_v eq {} ? {not run} : $range_c}]; `[join $rcmd]`). OTA #2 drives the ADC in the flip-around's hold, where\
+the loop's gain error is about one over that gain (0.1 %). The project states no ADC input range."
 puts $f ""
 puts $f [join $para \n]
 close $f

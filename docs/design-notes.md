@@ -106,15 +106,15 @@ Each design failure met while building, with its cause and its fix. Newest last.
     the charge of an after-sample on the floating Cs, and no phase emptied it before the next
     frame's first S1 (architecture 2 asks for it in the reset). Fix: gf_seq holds S1 high through
     each frame's reset slot, with X clamped to VCM, so Cs is emptied whatever came before.
-    `power` bench, own row `pd_midframe`: 0.20 % at tt (`signoff sim signoff/channel.toml power
-    --corner tt`, schematic leaves).
+    Own row `pd_midframe` (now on the `wakeup` bench): 0.20 % at tt on the first version of the
+    bench (`signoff sim signoff/channel.toml power --corner tt`, schematic leaves).
 18. **VRST before VDD forward-biased the reset pfet's junction (6 mA).** Its n-well was on VDD.
     Fix: the reset pfet in an n-well of its own on VRST (no junction of it sees another supply).
     VCM before VDD would do the same to every lvt TG's p+ on VCM: gf_channel now reaches VCM
     through four lvt nfets gated by VDD (gf_vcm) with 2 pF of its own MIM behind them, so VCM
-    meets no p+ until VDD is up. `power` bench, own row `ref_current`: 7.9 uA peak at tt, which is
-    the displacement current of the macro's capacitors on VCM when the references move (1 us
-    ramps then; the bench now ramps in 4 us).
+    meets no p+ until VDD is up. Own row `ref_current` (`wakeup` bench): 7.9 uA peak at tt on the
+    first version of the bench, the displacement current of the macro's capacitors on VCM when the
+    references fell in 1 us; the bench now ramps everything in 4 us.
 19. **READY came 5.1 us after PD fell.** Fix: WAKE_TICKS 80 to 77; READY now rises on the 79th
     clock edge (at most 4.94 us), so a START pulsed for one clock at +5.00 us is taken (`wakeup`
     bench, own row `wakeup_start`).
@@ -146,3 +146,15 @@ Each design failure met while building, with its cause and its fix. Newest last.
 24. **gf_ota's own bench settled on a false point.** An unclamped high-gain common-mode source
     let the DC sweep settle with VCMFB at kilovolts (7 dB of gain). Fix: the bench loop refers
     to VBN, gain 1e3, clamped to the rails.
+25. **acc_steps: what the miss is not (design review R11).** Each step's ratio to the droop law
+    rises through the before-samples (1.002 to 1.011) and again through the after-samples (0.980
+    to 0.990), with a 3 % drop where SGN swaps: as if each cycle added about 0.13 % of the
+    accumulated output back to it, with a sign that follows SGN. Runs on copies of the tt deck,
+    one change each: CMFB #1 replaced by an ideal continuous one, 2.02 % (2.01 % as built); the
+    summing nodes' common mode held to VCM by an ideal servo, 1.98 %; S1's plates opened in
+    order (the bottom-plate delay, now in the cell), 2.01 % (1.92 % before). So neither CMFB #1
+    nor the OTA's input common mode nor S1's injection is the cause; OTA #1's gain over swing was
+    ruled out by the second review. On the extracted core it is 1.04 to 1.08 % at every corner
+    (`signoff sim signoff/channel.toml acc_steps`, all four corners), so the plates' and summing
+    nodes' parasitics shape it. Not fixed; a listed miss of the project's own 1 % bar (the
+    channel's gain and INL rows are met).
