@@ -35,10 +35,12 @@ $(SEQ_VVP): rtl/gf_seq.sv rtl/gf_seq_cosim.sv
 
 # Drawn cells: one Magic Tcl script a cell, the kit's generators; gf_core.tcl redraws its leaves
 # in its own session, so build/layout/gf_core holds one consistent set of device cells.
+.SECONDEXPANSION:
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := gf_ota gf_cmfb gf_acc gf_core
 layout: $(foreach c,$(DRAWN),build/layout/$(c)/$(c).mag)
-build/layout/%.mag: layout/*.tcl
+build/layout/gf_core/gf_core.mag: $(foreach c,$(DRAWN),layout/$(c).tcl)
+build/layout/%.mag: layout/$$(notdir $$*).tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) layout/$(notdir $*).tcl </dev/null >build/layout/$(notdir $*).log 2>&1 || { tail -20 build/layout/$(notdir $*).log; exit 1; }
 	@test -s $@ || { echo "layout of $(notdir $*) not written"; tail -20 build/layout/$(notdir $*).log; exit 1; }
