@@ -158,3 +158,14 @@ Each design failure met while building, with its cause and its fix. Newest last.
     (`signoff sim signoff/channel.toml acc_steps`, all four corners), so the plates' and summing
     nodes' parasitics shape it. Not fixed; a listed miss of the project's own 1 % bar (the
     channel's gain and INL rows are met).
+26. **INL 0.73 % once the core was extracted.** The first extracted `channel` run gave INL 0.73 %
+    at tt and 0.87 % at ff_hot (the schematic channel, run the same day: 0.093 %), and the
+    `wakeup` bench read its wake frames 1.6 % off: the pedestal moved by 1 to 2 mV from frame to
+    frame. CMFB #1's and #2's refresh ran on a free-running 4-tick phase, and a frame is 339
+    ticks, so each frame saw its reset, release and hold edges land on a different refresh edge;
+    on the extracted core, where the clock lines couple unequally into the two halves, that moved
+    the pedestal. Fix: inside a frame gf_seq locks the refresh phase to the frame's tick (phase 1
+    at t = 1 mod 4, phase 2 at t = 3 mod 4; outside frames it still free-runs). Extracted, tt:
+    INL 0.0045 %, wake-up gain error 0.006 %, idle 0.025 % (`signoff sim signoff/channel.toml
+    channel wakeup --corner tt`). An Icarus run of gf_seq over three frames and an idle counted
+    no tick in which both phases of a pair were high or followed each other without a low tick.
