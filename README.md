@@ -6,7 +6,8 @@ into a differential voltage by switched-capacitor correlated multiple sampling (
 capacitor stores the source-follower level at frame start, a charge-domain accumulator adds eight
 samples after the hit and subtracts eight before it (each taken as the change from the clamp, so
 the pedestal never accumulates), and a flip-around stage hands the ADC one differential value per
-event. It has a power-down pin and a defined wake-up, so the host can gate idle columns.
+event. It has a power-down pin and a defined wake-up, so the host can gate idle columns. Its
+accumulator core (gf_acc, OTA #1 and its CMFB) is drawn in Magic and signed off extracted.
 
 ## Block diagram
 
@@ -15,55 +16,73 @@ event. It has a power-down pin and a defined wake-up, so the host can gate idle 
    |  sensor (bench model): linearly graded junction, 10.4 fF at 18 V; holes: SN rises
    SN --+------------------------------------+
         | gf_pixel                           |
- VRST --[reset pfet, RSTB]                   |
-        +--|source follower nfet|-- COL --[sink nfet, VBN]
-                       COL --||Ccl 4 pF||-- X --[clamp TG, CLAMP]-- VCM
-   X --> gf_acc: S1 samples X on Cs (250 fF) against VCM; S2 floats Cs across the summing nodes,
-         SGN swaps its plates (before: subtract, after: add) and chops OTA #1; Cf 300 fF a side,
-         ARST resets it
-         --> gf_ota #1 (folded cascode) + gf_cmfb #1 (switched-capacitor CMFB)   [= gf_core]
+ VRST --[reset pfet, RSTB; n-well on VRST]   |
+        +--|source follower nfet|-- COL --[sink nfet, held VBN] -- 6 pF column band limit
+                       COL --||Ccl 4 pF||-- X --[clamp TG, CLAMP]-- VCMI
+ VCM --[gf_vcm: lvt nfets gated by VDD]-- VCMI (2 pF): no VCM on a p+ junction before VDD
+   X --> gf_acc: S1 samples X on Cs (250 fF) against VCMI, the VCMI side opening first
+         (bottom plate); S2 floats Cs across the summing nodes, SGN swaps its plates (before:
+         subtract, after: add) and chops OTA #1; Cf 300 fF a side, ARST resets it
+         --> gf_ota #1 (folded cascode, 1.5 pF loads) + gf_cmfb #1      [= gf_core, drawn]
    ACCP/ACCN --> gf_fa: flip-around track-and-hold (Ch 500 fF a side)
          --> gf_ota #2 + gf_cmfb #2 --> OUTP/OUTN, each into the ADC's 1 pF
    gf_bias (beta multiplier, start-up, PD) --> VBN VBP VCN VCP to all of the above
    gf_seq (SystemVerilog, 16 MHz) --> RSTB CLAMP ARST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD; READY VALID
 ```
 
-Frame (21.19 us, one event): reset 2 us, clamp 1 us, release, 8 samples before, hit slot, 8
-samples after, output; 1 us a sample. The tick table is in `rtl/gf_seq.sv`.
+Frame (21.19 us, one event): reset 2 us (S1 on: Cs emptied), clamp 1 us, release, 8 samples
+before, hit slot, 8 samples after, output; 1 us a sample. The tick table is in `rtl/gf_seq.sv`.
+
+![gf_core as drawn: gf_acc left (switch rows over the Cs/Cf array), OTA #1 top right between its two
+load capacitors, CMFB #1 below it](docs/gf_core.png)
+
+gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the GDS that
+`signoff extract signoff/gf_core.toml gf_core` writes; `make core` remakes it).
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml`, whole, in the CI run on a clean clone of commit
-51fb95d (`.ci/run`, 22 min on 8 cores; verdict SIGNOFF OPEN: everything that fails is on the
-pending list). Every analog block is on transistors, as schematics: no layout is drawn yet, so the
-rows that the specification judges on the extracted core (noise, phase margins) are judged here on
-the schematic, with estimated wire loads (see `signoff/pending`). Corners: tt (1.8 V, 25 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+Figures from `signoff run`, whole, on every configuration in `signoff/`, in the CI run on a clean
+clone of commit CI_COMMIT (`.ci/run`: "5 passed, 0 failed"; the channel SIGNOFF OPEN, everything that
+fails on the pending list; gf_core, gf_ota and gf_cmfb SIGNOFF PASS; gf_acc OPEN). The accumulator
+core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2 run **extracted** from their Magic layouts
+(capacitance only); the pixel, the bias and the flip-around switches run as schematics. Corners: tt
+(1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C).
 
-| figure | limit | worst (corner) | status |
+| figure | limit | worst (corner); range | status |
 |---|---|---|---|
-| input-referred noise, estimate | <= 30 e rms (stretch 20) | 21.7 e (ff_hot); 19.7 at tt | met; stretch missed |
-| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.067 % (ff_hot) | met, stretch met |
-| conversion gain | 90 to 150 uV/e | 108.4 (ss_hot) to 112.0 (tt) | met at all four corners |
-| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.69 % (tt) | met |
-| accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 78.8 (ff_hot) | met |
-| accumulator OTA phase margin, CM | >= 55 deg | 89.0 (ss_cold) | met |
-| accumulator OTA phase margin, reset | >= 55 deg | 70.6 (ff_hot) | met |
-| output OTA phase margin, DM / CM | >= 55 deg | 73.2 (ff_hot) / 89.5 (ss_cold) | met |
-| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.30 % (ss_hot) | met |
+| input-referred noise, estimate | <= 30 e rms (stretch 20) | 18.2 e (ss_hot); 16.1 to 18.2 | met, stretch met |
+| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.027 % (ss_hot) | met, stretch met |
+| conversion gain | 90 to 150 uV/e | 109.6 (ss_hot) to 113.2 (tt) | met at all four corners |
+| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.23 % (tt) | met |
+| accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 83.5 (ss_cold, hold) | met |
+| accumulator OTA phase margin, CM | >= 55 deg | 89.4 (ss_cold) | met |
+| accumulator OTA phase margin, reset | >= 55 deg | 75.9 (ss_cold) | met |
+| output OTA phase margin, DM / CM | >= 55 deg | 79.2 / 89.6 (ss_cold) | met |
+| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.018 % (ss_cold) | met |
 | bias start-up | <= 5 us | 1.21 us (ss_cold) | met |
-| power-down current | <= 2 uA | 0.37 uA (ff_hot) | met |
+| power-down current | <= 2 uA | 0.45 uA (ff_hot) | met |
 | active power, tt | <= 0.55 mW | 0.145 mW | met |
 | real-number model against transistors | within 2 % | - | not built yet (pending) |
 | sequencer bench, reset test, flow | 0 failures, 0 X, 0 violations, slack >= 0 | - | not built yet (pending) |
 
-The project's own rows in the same run: worst switch on-resistance 19.6 kOhm (<= 20, ss_cold),
-clamp 7.2 kOhm (<= 10); leakage drift over a frame 0.32 mV (<= 1, ss_hot); OTA gain 68.5 dB
-(>= 66, ss_hot); OTA with CMFB 39.7 uA (<= 60, ff_hot); a frame after 20 us of idle with CMFB #2's
-node leaking, 0.03 % from the frame before (<= 1); accumulator steps against the droop law 2.1 %
-(own bar 1 %, a listed miss, ff_hot). Gain fit over the six frames 108.8 to 111.7 uV/e, hold
-ripple in the VALID window 40 uV peak-to-peak at most (ss_cold). Both planted faults (a Cs unit
-count, a disabled start-up injector) were caught.
+The project's own rows in the same run: peak current from VRST or VCM while VDD and the references
+come up in either order 4.2 uA (<= 10, ss_cold); a 2000 e frame after PD cut the frame before it
+at tick 250, 0.22 % from a settled frame (<= 1, tt); a frame after 20 us of idle with CMFB #2's node
+leaking 1 nA, 0.037 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us after PD falls starts its
+frame at every corner; worst switch on-resistance 19.7 kOhm (<= 20, ss_cold), clamp 7.2 kOhm (<= 10);
+leakage drift over a frame 0.32 mV (<= 1); OTA gain over +-0.3 V differential 67.3 dB (>= 66,
+ss_hot, gf_ota extracted with a bench bias); gf_core's supply 39.6 uA (<= 60, ff_hot); accumulator
+steps against the droop law 1.08 % (own bar 1 %, a listed miss, ff_hot). The drawn cells alone:
+gf_core's charge gain 1.76 to 1.79 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's convergence 0.15 %
+(<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors (KLayout deck and Magic) and
+an LVS match. All four planted faults were caught: Ccl drawn with one unit of four (gain 54.7 to
+56.8 uV/e), the start-up injector's switch tied off (start-up 20 to 23 us), a Cs unit count that
+the layout does not share and the summing-node pair crossed at gf_core's assembly (both by LVS of
+gf_core).
+
+Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
+(`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and
+[`docs/crossings.md`](docs/crossings.md), outside CI.
 
 Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):
 ngspice's transient is noiseless and it has no periodic noise analysis.
@@ -71,14 +90,14 @@ ngspice's transient is noiseless and it has no periodic noise analysis.
 ## Operating conditions
 
 - Supply 1.62 to 1.98 V, -40 to 85 C; gain and pedestal untrimmed.
-- Host references: VCM = VDD/2, VRST = 1.3 V. VRST must stay at most VDD + 0.3 V while the supply
-  ramps, or the reset pfet's junction forward-biases into its n-well. They see only gates,
-  switches and capacitors.
+- Host references: VCM = VDD/2, VRST = 1.3 V, each from a buffer with up to 200 Ohm of source
+  resistance (the benches use 200 Ohm); VDD, VRST and VCM may come up in any order. They see only
+  gates, switches and capacitors.
 - Sensor bias (bench model): HV = VRST + 18 V.
 - Sequencer clock 16 MHz (1 us a sample). A frame takes 338 ticks and with START held high frames
-  follow every 339 ticks (21.19 us). After PD release READY stays low and START is ignored for
-  80 clocks (5 us). The channel output is valid while VALID is high (16 ticks, 4 ticks after FHLD
-  rises).
+  follow every 339 ticks (21.19 us). After PD falls READY rises within 5.0 us (on the 79th clock
+  edge, synchroniser included); a START pulsed for one clock then starts a frame. The output is
+  valid while VALID is high (16 ticks, 4 ticks after FHLD rises).
 - An event is weighted fully only inside the hit slot (ticks 178 to 193 of the frame). Charge that
   arrives during the after-samples gets a partial weight (it misses the samples taken before it);
   charge that arrives during the before-samples is counted by the later before-samples with the
@@ -88,17 +107,22 @@ ngspice's transient is noiseless and it has no periodic noise analysis.
 ## Use
 
 The project needs, on the machine: ngspice 45 (with XSPICE's d_cosim and ivlng for Icarus),
-xschem, Icarus Verilog, Tcl, the sky130A kit under `$PDK_ROOT`, and **`signoff`**, the project's
-sign-off command. `signoff` supplies the corners, models and cells to every bench and judges each
-figure against the specification's locked limits; **only a last line `SIGNOFF PASS` is signed
-off** (`SIGNOFF OPEN` means that all that fails is on the pending list).
+xschem, Icarus Verilog, Magic, netgen, KLayout, Tcl, the sky130A kit under `$PDK_ROOT`, and
+**`signoff`**, the project's sign-off command. `signoff` supplies the corners, models and cells
+(extracted where drawn) to every bench, runs DRC, LVS and extraction of the drawn cells, and
+judges each figure against the specification's locked limits; **only a last line `SIGNOFF PASS`
+is signed off** (`SIGNOFF OPEN` means that all that fails is on the pending list).
 
     make channel CORNER=tt     # the whole channel on transistors with the sequencer in the loop; prints gain and INL
     make test                  # every configuration in signoff/ through `signoff run`, whole (what CI runs)
 
-Also: `make netlist` (xschem leaves to SPICE), `make corners` (every bench at every corner),
-`make mc` (the frame bench under fixed-seed mismatch). `make core`, `make model`,
-`make spectrum` and `make sequencer` are not built yet and say so.
+Also: `make netlist` (xschem leaves to SPICE), `make layout` (the Magic Tcl scripts), `make core`
+(each drawn cell's sign-off, then the noise, loop and step benches on the extracted core at
+`CORNER`, and the picture above), `make corners` (every bench at every corner), `make mc` (the
+benches that matching moves, 10 fixed-seed samples at tt: `docs/mismatch.md`), `make crossings`
+(each block's shortest bench at the supply, temperature and passive crossings:
+`docs/crossings.md`). `make model`, `make spectrum` and `make sequencer` are not built yet and
+say so.
 
 What is not met yet, and every part of the specification not built yet, is listed with its
 figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
@@ -108,10 +132,12 @@ figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
 | where | what |
 |---|---|
 | `xschem/` | the leaf cells: gf_pixel, gf_bias, gf_ota, gf_cmfb, gf_acc, gf_fa (schematic and symbol) |
-| `spice/` | the levels above, hand-written: gf_core (accumulator, OTA #1, CMFB #1), gf_channel |
+| `spice/` | the levels above, hand-written: gf_core (accumulator, OTA #1, CMFB #1), gf_channel (with gf_front, gf_out, gf_vcm) |
+| `layout/` | one Magic Tcl script a drawn cell (gf_ota, gf_cmfb, gf_acc) and `gf_core.tcl`, which draws them in one session and wires them |
 | `rtl/` | gf_seq, the frame sequencer, and its d_cosim wrapper |
-| `bench/` | one ngspice deck a figure family; `fixture.spice` (channel, sequencer, loads), `sensor.spice`, `timing.spice` |
-| `signoff/` | `channel.toml` (the configuration), the locked `channel.limits.toml`, `pending` |
+| `bench/` | one ngspice deck a figure family; `fixture.spice`, `seq.spice`, `sensor.spice`, `timing.spice`, `bias.spice` (bench bias for the drawn cells' own configurations) |
+| `signoff/` | `channel.toml` (the whole channel, kind models), one kind-analog configuration a drawn cell, the locked `channel.limits.toml`, `pending` |
+| `sweeps/` | `crossings.toml`: the passive-against-transistor corners, kept outside `signoff/` (CI runs every configuration there) |
 | `tests/faults/` | planted design slips, each a patch that a sign-off fault entry applies to a copy |
-| `scripts/` | `run_signoff.tcl`: runs `signoff run` on every configuration in signoff/ and ends with `N passed, N failed` (what `make test` calls) |
-| `docs/` | `review.md` (design-review findings and the runs that show them), `design-notes.md` |
+| `scripts/` | `run_signoff.tcl` (what `make test` calls; ends with `N passed, N failed`), `crossings.tcl`, `mismatch.tcl`, `layout_png.py` |
+| `docs/` | `review.md` (design-review findings and the runs that show them), `design-notes.md`, `crossings.md` and `mismatch.md` (generated), `gf_core.png` |

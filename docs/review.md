@@ -1,21 +1,36 @@
 # gayfeather-cms: review table
 
-Each finding of the design review of the plan (the project's "design review of the plan",
-2026-12-20, findings R1 to R7) and of the second review of the plan (its cases 1 and 2), with the
-test or run that covers it in this project and what that run showed. Figures are schematic-level
-(no layout yet). Unless a row says otherwise they come from **the CI run**: `.ci/run` on a clean
-clone of commit 51fb95d, which ran `signoff run signoff/channel.toml` whole (every bench at tt,
-ss_cold, ss_hot and ff_hot, the frame bench also under 10 fixed-seed mismatch samples, and both
-planted faults); its per-bench logs are build/signoff/channel/spec/BENCH/CORNER/run.log.
+Each finding of the design review of the plan (findings R1 to R7), of its second round (R8 to
+R14, and the cases it gave as minor points), and of the second review's cases 1 and 2, with the
+test or run that covers it in this project and what that run showed. Unless a row says otherwise
+figures come from **the CI run**: `.ci/run` on a clean clone of commit CI_COMMIT, which ran
+`signoff run` whole on every configuration in `signoff/`: `channel.toml` (every bench at tt,
+ss_cold, ss_hot and ff_hot, the frame bench also under 10 fixed-seed mismatch samples, and its
+planted faults) and the drawn cells' own `gf_core.toml`, `gf_acc.toml`, `gf_ota.toml` and
+`gf_cmfb.toml`. In `channel.toml` gf_core, gf_ota and gf_cmfb run extracted (Magic, capacitance
+only); gf_pixel, gf_bias and gf_fa are schematics. Per-bench logs:
+build/signoff/NAME/spec/BENCH/CORNER/run.log.
 
 | id | finding | test or run | what it showed |
 |---|---|---|---|
-| R1 | Single-ended Cs into the fully differential integrator loses the sum after ~3 samples (gain ~25 uV/e) | `acc_steps` (16 samples of one fixed 20 mV X step, each against the droop law); the `gain` row on the `frame` bench | Cs floats across the summing nodes in S2, SGN swapping its plates (gf_acc). The sum does not level off: each step is 0.979 to 1.004 of the droop law's (worst error 2.09 % at ff_hot, 1.92 % at tt: a listed miss of the project's own 1 % bar, see signoff/pending; 0.44 % ss_cold, 0.08 % ss_hot). Gain 108.4 (ss_hot) to 112.0 uV/e (tt). The planted fault `cs_unit_count` (2 of Cs's 5 units) reads 51.7 to 53.0 uV/e and fails the gain row. |
-| R2 | Stability measured only in the transfer state; hold (Cf only), ARST and FA track are worse | `loop_acc` (transfer, hold between transfers, hold into the flip-around's Ch, reset; DM and CM each, Tian's method with the DC point kept) and `loop_out` (track, hold into 1 pF) | Every configuration is printed. Worst DM over the accumulate phase 78.8 deg (hold, ff_hot), CM 89.0 deg (ss_cold), reset 70.6 deg (ff_hot); loop_out DM 73.2 deg (track, ff_hot), CM 89.5 deg (ss_cold). The switch resistances (7.2 kOhm chopper and ARST, 20 kOhm S2 and FA) are in the loops as resistors at their ss_cold worst. |
-| R3 | Bias start-up fights power-down; floating VCMFB nodes draw unknown current | `pd` (whole channel, PD held, current from a transient) and `startup` (supply ramp from zero, and PD release) | PD opens the start-up's injector and forces its sense node; gf_cmfb pulls VCMFB to VSS in PD. Power-down current 0.37 uA at ff_hot (bar 2 uA), 0.00016 uA at ss_cold; start-up 0.60 to 1.21 us (worst ss_cold, PD release). The planted fault `startup_injector_off` reads 20.0 to 22.9 us and fails the start-up row. |
-| R4 | Mid-rail switches do not conduct at ss_cold | `switch` (Ron of each switch class over VCM +- 0.3 V; leakage and a frame's drift); `gain` and `inl` rows at ss_cold | Every mid-rail switch is an lvt transmission gate. At ss, 1.62 V, -40 C: worst Ron 19.6 kOhm (CMFB refresh switch; bar 20), Cs path 16.4, Ch path 16.3, clamp 7.2 (bar 10). Worst drift over a frame 0.32 mV (summing node, ss_hot and ff_hot; bar 1 mV). At ss_cold: gain 110.5 uV/e, INL 0.018 %. |
-| R5 | OTA #1 offset and 1/f add 16 times with one sign | `frame` prints `pedestal_mv` at each corner and under mismatch; `noise` prints OTA #1's line | SGN chops OTA #1 (inputs and outputs swapped in the hit slot). Dark-frame pedestal 0.07 mV (ss_cold) to 10.7 mV (ff_hot); under 10 mismatch samples at tt from -24.2 to +25.9 mV (about 230 e), which fits the output swing. OTA #1's noise line 10.2 (ss_cold) to 12.1 e (ff_hot). |
-| R6 | Free-running SC CMFB refresh kicks the outputs while the ADC samples | `channel` prints `hold_ripple_uv` over a VALID window | Refresh as the plan (gf_seq: CMFB #1 only in reset, clamp and the S1 halves, CMFB #2 only under FTRK, frozen under FHLD while VALID is high). Ripple over frame 6's (3000 e) VALID window 10.7 (ff_hot) to 40.1 uV (ss_cold) peak-to-peak, under 0.4 e. Found while building: CMFB #1's refresh also kicked VBN, which the pixel's sink shared, and moved the pedestal frame to frame (INL 0.9 %); fixed by holding the sink's bias (design notes, 14). |
-| R7 | Noise weights miss the clamp instant and the droop; SF 1/f larger than planned; ARST kT/Cf missing | `noise` prints each line, the total, and H(0) | The 17-point weight vector (clamp instant and 16 samples, droop recursion) gives H(0) = 2e-15. Lines at ff_hot, the worst corner: front end 15.7 e, OTA #1 12.1, Cs kT/C 8.4, ARST kT/Cf 1.6, FA kT/Ch 1.3, OTA #2 1.3, clamp residue 1.3; total 21.7 e rms, an estimate (bar 30, stretch 20: missed). 19.7 e at tt. |
-| 2nd-1 | CMFB #2 never refreshed while the channel idles; the next frame's output common mode is off and VALID still rises | `idle` (1 nA, 100 times the case's leakage, drawn from OTA #2's VCMFB through 20 us of idle, then a 2000 e frame against the same frame before the idle) | The case held for the plan. gf_seq now free-runs CMFB #2's refresh from the tick after VALID falls, idle included, until 4 ticks before the next FTRK falls. After the idle: gain 0.008 to 0.028 % from the frame before (own row `idle_gain`, bar 1 %), output common mode 7 to 19 mV from VCM at the ADC's instant. The bench was not run against the unfixed sequencer. |
-| 2nd-2 | The drawn core would have no DRC, LVS or extraction of its own, only its leaves | not built yet | No layout exists in this issue. Listed in signoff/pending (`core_assembly_layout`): gf_core gets its own layout key and kind-analog configuration, and the noise and loop_acc rows use its extracted netlist. |
+| R1 | Single-ended Cs into the fully differential integrator loses the sum after ~3 samples (gain ~25 uV/e) | `acc_steps` (16 samples of one fixed 20 mV X step, each against the droop law, on gf_core); the `gain` row on the `frame` bench | Cs floats across the summing nodes in S2, SGN swapping its plates. The sum does not level off: each step is within 1.08 % of the droop law at every corner on the extracted core (own 1 % bar: a listed miss, see signoff/pending and design notes 25). Gain 109.6 (ss_hot) to 113.2 uV/e (tt). The planted fault `ccl_unit_count` (Ccl with 1 of its 4 units) reads 54.7 to 56.8 uV/e and fails the gain row. |
+| R2 | Stability measured only in the transfer state; hold (Cf only), ARST and FA track are worse | `loop_acc` (transfer, hold, hold into the flip-around's Ch, reset; DM and CM; each in both CMFB #1 refresh states) and `loop_out` (track, hold into 1 pF; both CMFB #2 states), Tian's injection with the DC point kept | Every configuration is printed. Worst DM over the accumulate phase 83.5 deg (hold, ss_cold), CM 89.4 deg, reset 75.9 deg (ss_cold); loop_out DM 79.2 deg, CM 89.6 deg (ss_cold). Extracted core, real transmission gates (R8). |
+| R3 | Bias start-up fights power-down; floating VCMFB nodes draw unknown current | `pd` (whole channel, PD held, current from a transient) and `startup` (supply ramp from zero, and PD release) | Power-down current 0.45 uA at ff_hot (bar 2 uA); start-up 0.60 to 1.21 us (worst ss_cold, PD release). The planted fault `startup_injector_off` reads 20.0 to 22.9 us and fails the start-up row. |
+| R4 | Mid-rail switches do not conduct at ss_cold | `switch` (Ron of each switch class over VCM +- 0.3 V; leakage and a frame's drift); `gain` and `inl` rows at ss_cold | At ss, 1.62 V, -40 C: worst Ron 19.7 kOhm (CMFB refresh switch; bar 20), Cs path 16.5, Ch path 16.3, clamp 7.2 (bar 10). Worst drift over a frame 0.32 mV (summing node, hot corners; bar 1 mV). At ss_cold: gain 111.8 uV/e, INL 0.018 %. |
+| R5 | OTA #1 offset and 1/f add 16 times with one sign | `frame` prints `pedestal_mv` at each corner and under mismatch; `noise` prints OTA #1's line | Dark-frame pedestal 1.4 (ss_cold) to 4.2 mV (ff_hot); under 10 mismatch samples at tt from -17.4 to +23.1 mV. OTA #1's line 6.5 (ff_hot) to 9.5 e (ss_hot). Against the output range: `docs/mismatch.md`. |
+| R6 | Free-running SC CMFB refresh kicks the outputs while the ADC samples | `channel` prints `hold_ripple_uv` over a VALID window | CMFB #2 refreshes only under FTRK and stays frozen under FHLD while VALID is high: ripple over the 3000 e frame's VALID window 21.9 (tt) to 108 uV (ss_cold) peak-to-peak, under 1 e. Found in this issue: a refresh phase that free-ran through the frame moved the pedestal from frame to frame on the extracted core (INL 0.73 %); locked to the frame's tick inside frames (design notes 26), INL 0.004 to 0.027 %. |
+| R7 | Noise weights miss the clamp instant and the droop; SF 1/f larger than planned; ARST kT/Cf missing | `noise` prints each line, the total, and H(0) | The 17-point weight vector gives H(0) = 0. Lines at ss_hot, the worst corner: front end 12.9 e, OTA #1 9.5, Cs kT/C 7.8, OTA #1 at the flip-around's sampling 2.0, clamp residue 1.5, ARST kT/Cf 1.4, FA kT/Ch 1.2, OTA #2 1.1; total 18.2 e rms, an estimate (bar 30, stretch 20: met). |
+| R8 | Stability shown on a stand-in, with no break that survives extraction | `loop_acc` on gf_core and `loop_out` on gf_out, phases held static; gf_core brings OTA #1's outputs out (O1P/O1N) apart from the loads they drive (L1P/L1N), joined in gf_channel; gf_out does the same for OTA #2 | The benches inject at that pin pair, so the extracted core keeps the break (gf_core is drawn with O1P/O1N and L1P/L1N as separate labelled nets). The figures of R2 are on the extracted core. |
+| R9 | Cs and Cf scaled together lose the gain | the `gain` row at every corner | Cs and Cf were not scaled (5 and 6 units of 4.85 um). Gain 109.6 to 113.2 uV/e. |
+| R10 | Current spent on lines that current does not move | `noise` at every corner; `loop_acc`, `loop_out` | Capacitance, not current: the column band limit 3 to 6 pF (gf_pixel) and gf_ota's output loads 0.75 to 1.5 pF, currents held. Noise 16.1 to 18.2 e; every phase margin at least 75.9 deg. |
+| R11 | acc_steps blamed on the OTA's gain | runs on copies of the tt deck, one change each (design notes 25) | An ideal CMFB #1 (2.02 %), an ideal summing-node common-mode servo (1.98 %) and bottom-plate sampling (2.01 %) left the error where it was (2.01 %, schematic); extraction halved it (1.04 to 1.08 %). Not fixed: a listed miss of the project's own bar. |
+| R12 | gf_acc first reaches LVS inside the assembly | `signoff run signoff/gf_acc.toml` | DRC zero (KLayout and Magic), LVS match, alone; its row (Cs-path Ron, 16.5 kOhm worst) is held open because the switch bench also runs the undrawn gf_pixel and gf_fa (signoff/pending). |
+| R13 | CI headroom for the extracted core is about 1.4x | `.ci/run` prints its wall time and CPU-minutes | CI_TIME. The long decks were merged (power-up orders, mid-frame power-down and idle now share the wake-up bench) and run first. |
+| R14 | OTA #1's noise line counts the closed-loop noise gain | `noise`: OTA #1's summing-node noise v(I1P, I1N) at each transfer's end, chopped, referred like a sample of X; its output noise at the flip-around's sampling instant, once | OTA #1 6.5 to 9.5 e, and 1.6 to 2.0 e at the flip-around's instant. |
+| 2nd-1 | CMFB #2 never refreshed while the channel idles | `wakeup` bench: 1 nA (100 times the case's leakage) drawn from OTA #2's VCMFB through 20 us of idle, then a 2000 e frame against a settled frame of the same charge | 0.013 to 0.037 % (own row `idle_gain`, bar 1 %). |
+| 2nd-2 | The drawn core would have no DRC, LVS or extraction of its own | `signoff run signoff/gf_core.toml` | gf_core drawn (`layout/gf_core.tcl`): zero DRC errors, LVS match, its own row on the extracted core (charge gain 1.76 to 1.79). Its planted layout fault, the summing-node pair crossed where it enters OTA #1, is caught by LVS. |
+| 2nd-3 | Wake-up as a host sees it: START pulsed for one clock at PD release + 5.00 us | `wakeup` bench, START pulses, gf_seq in d_cosim | READY rises on the 79th clock edge after PD falls (at most 4.94 us). Each pulsed START starts its frame on the expected tick at every corner (own row `wakeup_start`); wake-up gain error 0.006 to 0.018 %. |
+| 2nd-4 | A power-down in the middle of a frame spoils the next one (4.6 mV, ss_cold) | `wakeup` bench: PD at tick 250 of a 2000 e frame for 2 us, the next 2000 e frame against a settled one, both against a settled dark frame | S1 now empties Cs in every frame's reset (gf_seq). 0.17 to 0.22 % (own row `pd_midframe`, bar 1 %). |
+| 2nd-5 | References in any order: VRST before VDD drew 6.0 mA | `wakeup` bench: VDD first, then references first (4 us ramps), peak current from each reference; the frames after | Reset pfet's n-well on VRST; VCM reaches the channel through lvt nfets gated by VDD (gf_vcm). Peak 4.2 uA (own row `ref_current`, bar 10 uA), the displacement current of the macro's capacitors; gain of the frames after 109.3 to 113.0 uV/e. |
+| 2nd-6 | Bottom-plate sampling as planned | gf_acc's delay measured alone (design notes 22); `acc_steps` | S1's X side opens 6.8 to 14.5 ns after its VCM side, extracted (closes within 0.8 ns). acc_steps unchanged by it (R11). |
+| 2nd-7 | Host references through a real source | every bench that runs the channel feeds VCM and VRST through 200 Ohm (`bench/fixture.spice`); the channel's own 2 pF on VCM | Gain, INL and pedestal as above (R1, R5, R6). The `switch` and loop benches hold VCM ideal: they measure DC resistance and small-signal loops. |
