@@ -1,5 +1,6 @@
 # Each block's shortest bench at the supply, temperature and passive crossings; writes docs/crossings.md.
 cd [file dirname [file dirname [file normalize [info script]]]]
+source scripts/rows.tcl
 
 # key: configuration, corner, --at, title
 set crossings {
@@ -33,51 +34,8 @@ foreach {opt val} $argv {
 foreach key $keys { if {![dict exists $crossings $key]} { puts stderr "no crossing '$key'"; exit 2 } }
 foreach b $benches { if {![dict exists $blocks $b]} { puts stderr "no bench '$b' in this sweep"; exit 2 } }
 
-# [[spec]] rows, one line a key
-proc read_rows {files} {
-    set rows {}
-    foreach file $files {
-        set f [open $file]
-        set row {}
-        set in 0
-        foreach line [split [read $f] \n] {
-            if {[regexp {^\s*\[} $line]} {
-                if {$in} { lappend rows $row }
-                set in [expr {[string trim $line] eq {[[spec]]}}]
-                set row {}
-            } elseif {$in && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> k v]} {
-                dict set row $k [string trim $v \"]
-            }
-        }
-        if {$in} { lappend rows $row }
-        close $f
-    }
-    return $rows
-}
-
-proc limit_text {row} {
-    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-    if {[dict exists $row min] && [dict exists $row max]} { return "[dict get $row min] to [dict get $row max]$unit" }
-    if {[dict exists $row min]} { return "at least [dict get $row min]$unit" }
-    return "at most [dict get $row max]$unit"
-}
-
 proc within {row v} {
     expr {(![dict exists $row min] || $v >= [dict get $row min]) && (![dict exists $row max] || $v <= [dict get $row max])}
-}
-
-# values.csv: row,where,value,unit,netlist (where may hold quoted commas)
-proc read_csv {file} {
-    set found {}
-    if {![file exists $file]} { return $found }
-    set f [open $file]
-    gets $f
-    while {[gets $f line] >= 0} {
-        set p [split $line ,]
-        if {[llength $p] >= 5} { dict set found [lindex $p 0] [lindex $p end-2] }
-    }
-    close $f
-    return $found
 }
 
 # signoff's line "BENCH POINT: name=value, ..." or "BENCH POINT: fault"
@@ -110,18 +68,7 @@ foreach key $keys {
     lappend md "" "## ($key) $title" "" "`[join $cmd]`" ""
     if {$dry} continue
 
-    set lines {}
-    set rc 0
-    if {[catch {open |[concat $cmd {2>@1}] r} pipe]} {
-        set lines [list "cannot start signoff: $pipe"]
-        set rc 1
-    } else {
-        while {[gets $pipe line] >= 0} { puts $line; flush stdout; lappend lines $line }
-        if {[catch {close $pipe} err opts]} {
-            set ec [dict get $opts -errorcode]
-            set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        }
-    }
+    lassign [run_logged $cmd] lines rc
     set csv [read_csv $out/spec/values.csv]
     set errors 0
 

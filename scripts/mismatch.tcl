@@ -1,5 +1,6 @@
 # The benches that matching moves, under fixed-seed mismatch at tt; writes docs/mismatch.md.
 cd [file dirname [file dirname [file normalize [info script]]]]
+source scripts/rows.tcl
 
 set benches {frame channel loop_acc wakeup acc_steps}
 set samples 10
@@ -12,55 +13,11 @@ foreach {opt val} $argv {
 }
 set full_e 3000
 
-# [[spec]] rows, one line a key
-proc read_rows {files} {
-    set rows {}
-    foreach file $files {
-        set f [open $file]
-        set row {}
-        set in 0
-        foreach line [split [read $f] \n] {
-            if {[regexp {^\s*\[} $line]} {
-                if {$in} { lappend rows $row }
-                set in [expr {[string trim $line] eq {[[spec]]}}]
-                set row {}
-            } elseif {$in && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> k v]} {
-                dict set row $k [string trim $v \"]
-            }
-        }
-        if {$in} { lappend rows $row }
-        close $f
-    }
-    return $rows
-}
-
-proc limit_text {row} {
-    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-    set stat [expr {[dict exists $row statistic] ? "[dict get $row statistic] " : ""}]
-    if {[dict exists $row min] && [dict exists $row max]} { return "$stat[dict get $row min] to [dict get $row max]$unit" }
-    if {[dict exists $row min]} { return "${stat}at least [dict get $row min]$unit" }
-    return "${stat}at most [dict get $row max]$unit"
-}
-
 proc margin {row v} {
     set m Inf
     if {[dict exists $row min]} { set m [expr {min($m, $v - [dict get $row min])}] }
     if {[dict exists $row max]} { set m [expr {min($m, [dict get $row max] - $v)}] }
     return $m
-}
-
-# values.csv: row,where,value,unit,netlist (where may hold quoted commas)
-proc read_csv {file} {
-    set found {}
-    if {![file exists $file]} { return $found }
-    set f [open $file]
-    gets $f
-    while {[gets $f line] >= 0} {
-        set p [split $line ,]
-        if {[llength $p] >= 5} { dict set found [lindex $p 0] [lindex $p end-2] }
-    }
-    close $f
-    return $found
 }
 
 # figures of one run, as signoff reads them: the last "name = number" of each name
@@ -87,18 +44,7 @@ set out build/mismatch
 set cmd [list signoff sim signoff/channel.toml {*}$benches --corner tt --samples $samples -j 4 --out $out]
 puts [join $cmd]
 flush stdout
-set lines {}
-set rc 0
-if {[catch {open |[concat $cmd {2>@1}] r} pipe]} {
-    set lines [list "cannot start signoff: $pipe"]
-    set rc 1
-} else {
-    while {[gets $pipe line] >= 0} { puts $line; flush stdout; lappend lines $line }
-    if {[catch {close $pipe} err opts]} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
-}
+lassign [run_logged $cmd] lines rc
 set csv [read_csv $out/spec/values.csv]
 
 set failed 0
