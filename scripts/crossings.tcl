@@ -1,6 +1,8 @@
 # Each block's shortest bench at the supply, temperature and passive crossings; writes docs/crossings.md.
 cd [file dirname [file dirname [file normalize [info script]]]]
 source scripts/rows.tcl
+# cores for signoff; SWEEP_JOBS sets it
+set jobs [expr {[info exists ::env(SWEEP_JOBS)] ? $::env(SWEEP_JOBS) : 4}]
 
 # key: configuration, corner, --at, title
 set crossings {
@@ -62,7 +64,7 @@ foreach key $keys {
     set out build/crossings/$key
     set cmd [list signoff sim $cfg {*}$benches --corner $corner]
     foreach a $at { lappend cmd --at $a }
-    lappend cmd --samples 0 -j 4 --out $out
+    lappend cmd --samples 0 -j $jobs --out $out
     puts "== ($key) $title\n[join $cmd]"
     flush stdout
     lappend md "" "## ($key) $title" "" "`[join $cmd]`" ""

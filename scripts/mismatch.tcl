@@ -1,6 +1,8 @@
 # The benches that matching moves, under fixed-seed mismatch at tt; writes docs/mismatch.md.
 cd [file dirname [file dirname [file normalize [info script]]]]
 source scripts/rows.tcl
+# cores for signoff; SWEEP_JOBS sets it
+set jobs [expr {[info exists ::env(SWEEP_JOBS)] ? $::env(SWEEP_JOBS) : 4}]
 
 set benches {frame channel loop_acc wakeup acc_steps}
 set samples 10
@@ -41,7 +43,7 @@ set rows [lmap r [read_rows {signoff/channel.toml signoff/channel.limits.toml}] 
     set r
 }]
 set out build/mismatch
-set cmd [list signoff sim signoff/channel.toml {*}$benches --corner tt --samples $samples -j 4 --out $out]
+set cmd [list signoff sim signoff/channel.toml {*}$benches --corner tt --samples $samples -j $jobs --out $out]
 puts [join $cmd]
 flush stdout
 lassign [run_logged $cmd] lines rc
@@ -149,7 +151,7 @@ if {$rc != 0 && $failed == 0 && ![llength [lsearch -all -regexp $lines {^row \S+
 
 # output range: the ota bench's differential swing with the gain >= 60 dB, worst of the corners
 set range_v {}
-set rcmd [list signoff sim signoff/channel.toml ota --samples 0 -j 4 --out build/mismatch_ota]
+set rcmd [list signoff sim signoff/channel.toml ota --samples 0 -j $jobs --out build/mismatch_ota]
 if {![catch {exec {*}$rcmd 2>@1} rout]} {
     foreach line [split $rout \n] {
         if {[regexp {^ota (\S+): .*range_60db_v=([-0-9.e+]+)} $line -> c r]} { lappend range_v $r; lappend range_at $c }
