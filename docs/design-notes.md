@@ -169,3 +169,12 @@ Each design failure met while building, with its cause and its fix. Newest last.
     INL 0.0045 %, wake-up gain error 0.006 %, idle 0.025 % (`signoff sim signoff/channel.toml
     channel wakeup --corner tt`). An Icarus run of gf_seq over three frames and an idle counted
     no tick in which both phases of a pair were high or followed each other without a low tick.
+27. **Noise, attempt 3: capacitance, not current (R9, R10, R14).** Three changes, currents held:
+    OTA #1's line referred as the charge that stays on Cf (the summing nodes' differential noise at
+    each transfer's end, chopped), with its noise at the flip-around's sampling instant a line of
+    its own; the column band limit from 3 to 6 pF (gf_pixel); gf_ota's output loads from 0.75 to
+    1.5 pF. Cs and Ccl unchanged (R9). On the extracted core, front end as schematic: 16.1 e (tt),
+    16.1 e (ss_cold), 18.2 e (ss_hot), 17.5 e (ff_hot); front end 11.3 to 13.3 e, OTA #1 6.5 to
+    9.5 e, Cs kT/C 6.3 to 8.7 e (CI run, README). The stretch bar of 20 e is met at every corner;
+    the design aim of 18 e is met except at ss_hot (18.2 e). Every phase margin stays at or
+    above 75.9 deg (reset loop, ss_cold) with the heavier loads.
