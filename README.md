@@ -42,7 +42,7 @@ gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the G
 ## Results
 
 Figures from `signoff run`, whole, on every configuration in `signoff/`, in the CI run on a clean
-clone of commit CI_COMMIT (`.ci/run`: "5 passed, 0 failed"; the channel SIGNOFF OPEN, everything that
+clone of commit 5cf2518 (`.ci/run`: "5 passed, 0 failed"; the channel SIGNOFF OPEN, everything that
 fails on the pending list; gf_core, gf_ota and gf_cmfb SIGNOFF PASS; gf_acc OPEN). The accumulator
 core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2 run **extracted** from their Magic layouts
 (capacitance only); the pixel, the bias and the flip-around switches run as schematics. Corners: tt

@@ -3,7 +3,7 @@
 Each finding of the design review of the plan (findings R1 to R7), of its second round (R8 to
 R14, and the cases it gave as minor points), and of the second review's cases 1 and 2, with the
 test or run that covers it in this project and what that run showed. Unless a row says otherwise
-figures come from **the CI run**: `.ci/run` on a clean clone of commit CI_COMMIT, which ran
+figures come from **the CI run**: `.ci/run` on a clean clone of commit 5cf2518, which ran
 `signoff run` whole on every configuration in `signoff/`: `channel.toml` (every bench at tt,
 ss_cold, ss_hot and ff_hot, the frame bench also under 10 fixed-seed mismatch samples, and its
 planted faults) and the drawn cells' own `gf_core.toml`, `gf_acc.toml`, `gf_ota.toml` and
@@ -25,7 +25,7 @@ build/signoff/NAME/spec/BENCH/CORNER/run.log.
 | R10 | Current spent on lines that current does not move | `noise` at every corner; `loop_acc`, `loop_out` | Capacitance, not current: the column band limit 3 to 6 pF (gf_pixel) and gf_ota's output loads 0.75 to 1.5 pF, currents held. Noise 16.1 to 18.2 e; every phase margin at least 75.9 deg. |
 | R11 | acc_steps blamed on the OTA's gain | runs on copies of the tt deck, one change each (design notes 25) | An ideal CMFB #1 (2.02 %), an ideal summing-node common-mode servo (1.98 %) and bottom-plate sampling (2.01 %) left the error where it was (2.01 %, schematic); extraction halved it (1.04 to 1.08 %). Not fixed: a listed miss of the project's own bar. |
 | R12 | gf_acc first reaches LVS inside the assembly | `signoff run signoff/gf_acc.toml` | DRC zero (KLayout and Magic), LVS match, alone; its row (Cs-path Ron, 16.5 kOhm worst) is held open because the switch bench also runs the undrawn gf_pixel and gf_fa (signoff/pending). |
-| R13 | CI headroom for the extracted core is about 1.4x | `.ci/run` prints its wall time and CPU-minutes | CI_TIME. The long decks were merged (power-up orders, mid-frame power-down and idle now share the wake-up bench) and run first. |
+| R13 | CI headroom for the extracted core is about 1.4x | `.ci/run` prints its wall time and CPU-minutes | CI runs on this session's 8-core machine, both beside other sweeps: 4519a1a (with `make crossings` running for its first 23 minutes) 47 min wall and 241.5 CPU-min; 5cf2518 (beside `make mc` and `make crossings` throughout) 66 min and 275.9 CPU-min, the same figures. Alone, an extracted `channel` at tt took 11.7 min and a `frame` 4.3 min. Over the specification's 30-minute aim and the 200 CPU-min budget (pending `ci_time`); the long decks were merged and ordered first, and a larger time step (10 ns) and a looser reltol (3e-5) were tried on copies and saved nothing. The long decks were merged (power-up orders, mid-frame power-down and idle now share the wake-up bench) and run first. |
 | R14 | OTA #1's noise line counts the closed-loop noise gain | `noise`: OTA #1's summing-node noise v(I1P, I1N) at each transfer's end, chopped, referred like a sample of X; its output noise at the flip-around's sampling instant, once | OTA #1 6.5 to 9.5 e, and 1.6 to 2.0 e at the flip-around's instant. |
 | 2nd-1 | CMFB #2 never refreshed while the channel idles | `wakeup` bench: 1 nA (100 times the case's leakage) drawn from OTA #2's VCMFB through 20 us of idle, then a 2000 e frame against a settled frame of the same charge | 0.013 to 0.037 % (own row `idle_gain`, bar 1 %). |
 | 2nd-2 | The drawn core would have no DRC, LVS or extraction of its own | `signoff run signoff/gf_core.toml` | gf_core drawn (`layout/gf_core.tcl`): zero DRC errors, LVS match, its own row on the extracted core (charge gain 1.76 to 1.79). Its planted layout fault, the summing-node pair crossed where it enters OTA #1, is caught by LVS. |
