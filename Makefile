@@ -57,7 +57,7 @@ channel: build
 
 # Every bench at every corner of the locked limits (no sign-off verdict: `make test` gives that).
 corners: build
-	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd acc_steps switch ota; do \
+	@for c in $(CORNERS); do for b in channel frame noise loop_acc loop_out startup wakeup pd acc_steps switch switch_acc ota; do \
 	  signoff sim signoff/channel.toml $$b --corner $$c --samples 0 || exit 1; done; done
 
 # The benches that matching moves, 10 fixed-seed mismatch samples each at tt; writes docs/mismatch.md.

@@ -178,12 +178,20 @@ while i <= 16
 end
 let h0 = mean(c)*length(c)
 
-* ---- A: front end, weighted by c ----
-noise v(xa,vcma) iin lin 20000 1k 100.001Meg
-setplot noise1
-let f = frequency
-* SN to X at 201 kHz (index 40), volts per electron
-let zx = onoise_spectrum[40]/inoise_spectrum[40]
+* ---- A and B: the PSDs at 100 points a decade, then weighted on the linear 5 kHz grid ----
+* interpolate the smooth PSDs onto the grid: 0.001 e from a 20000-point sweep at tt (review table)
+noise v(xa,vcma) iin dec 100 1k 100.001Meg
+noise v(i1pb,i1nb) vdumb dec 100 1k 100.001Meg
+setplot new
+set linplot = $curplot
+let f = 1k + 5k*vector(20000)
+setscale f
+let soa = interpolate(noise1.onoise_spectrum)
+let sia = interpolate(noise1.inoise_spectrum)
+let sob = interpolate(noise3.onoise_spectrum)
+
+* A: front end, weighted by c; SN to X at 201 kHz (index 40), volts per electron
+let zx = soa[40]/sia[40]
 let gx = zx*2*pi*f[40]*const.q
 let hr = 0*f
 let hi = 0*f
@@ -193,16 +201,10 @@ while m < 17
   let hi = hi - const.c[m]*sin(2*pi*f*const.t[m])
   let m = m + 1
 end
-let pa = integ(onoise_spectrum^2*(hr^2 + hi^2))
+let pa = integ(soa^2*(hr^2 + hi^2))
 let va = pa[length(pa)-1]
-setplot const
-let gx = noise1.gx
-let front_e = sqrt(noise1.va)/(gx*wsum)
 
-* ---- B: OTA #1's summing-node noise at each transfer's end, chopped +-1 ----
-noise v(i1pb,i1nb) vdumb lin 20000 1k 100.001Meg
-setplot noise3
-let f = frequency
+* B: OTA #1's summing-node noise at each transfer's end, chopped +-1
 let hr = 0*f
 let hi = 0*f
 let i = 1
@@ -217,10 +219,12 @@ while i <= 16
   let hi = hi - sg*sin(2*pi*f*ti)
   let i = i + 1
 end
-let pb = integ(onoise_spectrum^2*(hr^2 + hi^2))
+let pb = integ(sob^2*(hr^2 + hi^2))
 let vb = pb[length(pb)-1]
 setplot const
-let ota1_e = sqrt(noise3.vb)/(gx*wsum)
+let gx = {$linplot}.gx
+let front_e = sqrt({$linplot}.va)/(gx*wsum)
+let ota1_e = sqrt({$linplot}.vb)/(gx*wsum)
 
 * ---- D and C: sampled once, all of it ----
 noise v(accpd,accnd) vdumc dec 50 1k 1G

@@ -3,7 +3,7 @@ gayfeather-cms wakeup: power-up in either order, wake-up, a power-down mid-frame
 * first: VRST and VCM 16 -> 20 us, VDD 21 -> 25 us; PD off at 27 us
 * frames: 1 dark, by a START pulsed one clock at PD release + 5.00 us; then START held: 2 dark,
 * 3 2000 e, 4 2000 e cut by PD at its tick 250 for 2 us; 5 2000 e by a START pulse at + 5.00 us;
-* 20 us of idle with 1 nA drawn from CMFB #2's node; 6 2000 e
+* 10 us of idle with 2 nA drawn from CMFB #2's node; 6 2000 e
 * gain_err_pct: wake frames (5 - 1) against settled (3 - 2); cut_err_pct: 5 against 3, both
 * against 2, pedestal included; idle_gain_err_pct: 6 against 3
 .option reltol=1e-5
@@ -14,11 +14,11 @@ gayfeather-cms wakeup: power-up in either order, wake-up, a power-down mid-frame
 * PD released at 27 us, on the clock phase of the other decks; the START pulse is taken on the
 * 81st edge, frame 1's tick 0
 .param tpd = 27u
-.param t1 = {27031.25n + 80*tick}
+.param t1 = {27031.76n + 80*tick}
 .param t4 = {t1 + 3*tf}
 .param tcut = {t4 + 250*tick + 5n}
 .param t5 = {t4 + 363*tick}
-.param t6 = {t5 + tf + 320*tick}
+.param t6 = {t5 + tf + 170*tick}
 
 * supplies and host references (200 Ohm source each)
 vdd vdd 0 pwl(0 0 1u 0 5u {vdd} 11u {vdd} 15u 0 21u 0 25u {vdd})
@@ -42,8 +42,9 @@ vstart start_a 0 pwl(0 0 {tpd+5u} 0 {tpd+5u+1n} {vdd} {tpd+5u+tick} {vdd} {tpd+5
 vq q 0 pwl(0 0 {t1+2*tf+180*tick} 0 {t1+2*tf+180*tick+20n} 2 {t4+180*tick} 2 {t4+180*tick+20n} 4
 + {t5+180*tick} 4 {t5+180*tick+20n} 6 {t6+180*tick} 6 {t6+180*tick+20n} 8)
 xsens hv sn q gf_sensor
-* second review, case 1: CMFB #2's node leaks 1 nA (100 times its leakage) from frame 5's end
-ileak xch.cf2 0 pwl(0 0 {t5+352*tick} 0 {t5+352*tick+1n} 1n)
+* second review, case 1: CMFB #2's node leaks 2 nA (200 times its leakage) from frame 5's end;
+* 10 us of it draw the charge of the first 20 us at 1 nA, with twice the kick between refreshes
+ileak xch.cf2 0 pwl(0 0 {t5+352*tick} 0 {t5+352*tick+1n} 2n)
 vtk t1m 0 {t1}
 vt5 t5m 0 {t5}
 vt6 t6m 0 {t6}

@@ -148,10 +148,10 @@ proc build {} {
         CI1P {OINN SUMP}   sgd  sgb  2 4
         CI0P {OINP SUMP}   sgb  sgd  2 4
         RSP  {ACCP SUMP}   ard  arb  2 4
-        S21B {SUMP pb}     t1d  t1b  1 2
-        S20A {SUMP pa}     t0d  t0b  1 2
-        S21A {pa SUMN}     t1d  t1b  1 2
-        S20B {pb SUMN}     t0d  t0b  1 2
+        S21B {SUMP pb}     t1d  t1b  1 0.42
+        S20A {SUMP pa}     t0d  t0b  1 0.42
+        S21A {pa SUMN}     t1d  t1b  1 0.42
+        S20B {pb SUMN}     t0d  t0b  1 0.42
         RSN  {SUMN ACCN}   ard  arb  2 4
         CI0N {SUMN OINN}   sgb  sgd  2 4
         CI1N {SUMN OINP}   sgd  sgb  2 4

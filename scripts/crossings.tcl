@@ -16,7 +16,8 @@ set crossings {
 set blocks {
     startup "gf_bias"
     pd "whole channel, power-down"
-    switch "switches of gf_pixel, gf_acc, gf_fa, gf_cmfb"
+    switch "switches of gf_pixel, gf_fa, gf_cmfb"
+    switch_acc "switches of gf_acc"
     acc_steps "gf_core"
     loop_acc "OTA #1, gf_core"
     loop_out "OTA #2, gf_out"

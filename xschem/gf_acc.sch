@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 1520 1470 0 1 {name=l161 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l162 sig_type=std_logic lab=s1dx}
 C {devices/lab_pin.sym} 1520 1530 0 1 {name=l163 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {MS1An: Cs-path TGs lvt 1.0/0.15 + 2.0/0.35: Ron
+T {MS1An: S1 TGs lvt 1.0/0.15 + 2.0/0.35: Ron
 <= 16.4 kOhm at ss 1.62 V -40 C over VCM +-0.3 V
 (bar 20 k; bench switch), the least area that
 meets it (injection, leakage)} 1440 1545 0 0 0.15 0.15 {}
@@ -228,7 +228,11 @@ C {devices/lab_pin.sym} 320 1770 0 1 {name=l177 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l178 sig_type=std_logic lab=t0d}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l179 sig_type=std_logic lab=SUMP}
 C {devices/lab_pin.sym} 320 1800 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MS20Ap L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MS20Ap: S2 pfets 0.42/0.35, gate area of the
+nfets': their channel charges cancel when S2 opens;
+with 2.0 the net charge, turned differential by
+OTA #1, bent acc_steps 2.2 % (design notes)} 440 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MS20Ap L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1830 0 1 {name=l181 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l182 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 620 1770 0 1 {name=l183 sig_type=std_logic lab=SUMP}
@@ -238,7 +242,7 @@ C {devices/lab_pin.sym} 920 1770 0 1 {name=l185 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l186 sig_type=std_logic lab=t0d}
 C {devices/lab_pin.sym} 920 1830 0 1 {name=l187 sig_type=std_logic lab=SUMN}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MS20Bp L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MS20Bp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l189 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l190 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l191 sig_type=std_logic lab=SUMN}
@@ -248,7 +252,7 @@ C {devices/lab_pin.sym} 1520 1770 0 1 {name=l193 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=l194 sig_type=std_logic lab=t1d}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=l195 sig_type=std_logic lab=SUMN}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MS21Ap L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MS21Ap L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1830 0 1 {name=l197 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1780 1800 0 0 {name=l198 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 1820 1770 0 1 {name=l199 sig_type=std_logic lab=SUMN}
@@ -258,7 +262,7 @@ C {devices/lab_pin.sym} 2120 1770 0 1 {name=l201 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=l202 sig_type=std_logic lab=t1d}
 C {devices/lab_pin.sym} 2120 1830 0 1 {name=l203 sig_type=std_logic lab=SUMP}
 C {devices/lab_pin.sym} 2120 1800 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MS21Bp L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MS21Bp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l205 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l206 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l207 sig_type=std_logic lab=SUMP}

@@ -178,3 +178,41 @@ Each design failure met while building, with its cause and its fix. Newest last.
     9.5 e, Cs kT/C 6.3 to 8.7 e (CI run, README). The stretch bar of 20 e is met at every corner;
     the design aim of 18 e is met except at ss_hot (18.2 e). Every phase margin stays at or
     above 75.9 deg (reset loop, ss_cold) with the heavier loads.
+
+## Closing the second issue: acc_steps and CI time
+28. **acc_steps, first cause: S2's channel charge.** Runs on copies of the tt deck with the
+    schematic core (`signoff sim signoff/channel.toml acc_steps --schematic`) read each node
+    twice, with and without the 20 mV X step. Their difference at S2's opening: the summing
+    nodes and Cs's plates jump together, the summing-node difference by +0.30 mV, and OTA #1's
+    output moves by 0.42 mV, 2 % of a step. The S2 TGs (n 1/0.15, p 2/0.35) held 4.7 times more
+    channel charge in the pfet than in the nfet; the net charge lands on both summing nodes at
+    once, and OTA #1 turns part of it into a differential error that grows with its own output
+    level (the step's ratio to the law moved 7 % per volt of OTA #1's output, its sign with
+    SGN). Fix: S2's pfets 0.42/0.35, the nfets' gate area, so the two charges cancel. Schematic:
+    2.20 to 0.16 % at tt, at most 0.49 % at the four corners (copies of each corner's deck); the
+    Cs-path Ron stays 16.4 kOhm at ss_cold, set by S1. Extracted (`signoff run
+    signoff/gf_core.toml`): 0.88 to 1.10 %, where it was 1.04 to 1.08 %.
+29. **acc_steps, second cause (open): OTA #1's input common mode floats.** On the extracted core
+    the same two-pass reading shows the charge that X gives up to Cs at each S1 falling from
+    6.91 % of X to 6.58 % over the 16 samples, while Cs arrives at each S1 holding no difference
+    to speak of (under 40 uV) but a common mode that the step has moved by 0.35 mV at the first
+    sample and 3.8 mV at the last. Sampling X against VCM puts common-mode charge on the summing
+    nodes through plate A's parasitics at every transfer; nothing sets their common mode within
+    a frame, so it builds up, and plate A hands part of it back to X at the next S1. An ideal
+    servo on the summing nodes' common mode (a copy of the extracted tt deck) holds the share
+    at 6.92 to 6.96 % and takes acc_steps from 1.08 to 0.58 %. Emptying Cs after each transfer
+    with an ideal switch did not (0.88 %): the common mode, not the difference, carries it.
+    The fix it points to, not built: plate A to VCM for the first few ns of each S1 (VCM side
+    first, as bottom-plate sampling already does on the opening edge), or a common-mode path
+    for the summing nodes. The row stays a listed miss; the channel's gain and INL rows are met.
+30. **CI time.** Each ngspice run of a long deck spent a quarter of its time on the analog clock
+    pulse: four breakpoints a tick, each cutting the time step (an extracted `frame` at tt: 87094
+    time points). The bench clock is now a sine that the bridge reads at mid-rail: 75308 time
+    points, 238 s to 180 s for the same deck with one thread, gain the same to 0.001 uV/e and
+    pedestal to 4 uV. Tried and dropped: the clock inside the Verilog wrapper (Icarus rejects the
+    time reversal of ngspice's rejected steps: "time reversal in Icarus Shim VPI" in the channel
+    and wakeup decks), a digital NOR ring (no operating point), and KLU (11 % faster, but no
+    `.noise`, and acc_steps at ff_hot read 2.86 % against 0.12 % with the default solver). The
+    noise bench now takes its PSDs at 100 points a decade and interpolates them onto the 5 kHz
+    grid for the weights: 16.126 e at tt against 16.127 e from the 20000-point sweeps, 80 s
+    against about 4 min alone. The wake-up deck's idle is 10 us at 2 nA (the charge of 20 us at 1 nA).
