@@ -6,7 +6,6 @@ gayfeather-cms wakeup: power-up in either order, wake-up, a power-down mid-frame
 * 10 us of idle with 2 nA drawn from CMFB #2's node; 6 2000 e
 * gain_err_pct: wake frames (5 - 1) against settled (3 - 2); cut_err_pct: 5 against 3, both
 * against 2, pedestal included; idle_gain_err_pct: 6 against 3
-.option reltol=1e-5
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 .param tick = 62.5n

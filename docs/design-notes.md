@@ -200,11 +200,17 @@ Each design failure met while building, with its cause and its fix. Newest last.
     nodes through plate A's parasitics at every transfer; nothing sets their common mode within
     a frame, so it builds up, and plate A hands part of it back to X at the next S1. An ideal
     servo on the summing nodes' common mode (a copy of the extracted tt deck) holds the share
-    at 6.92 to 6.96 % and takes acc_steps from 1.08 to 0.58 %. Emptying Cs after each transfer
+    at 6.92 to 6.96 % and takes acc_steps at tt from 0.88 to 0.58 %. Emptying Cs after each transfer
     with an ideal switch did not (0.88 %): the common mode, not the difference, carries it.
-    The fix it points to, not built: plate A to VCM for the first few ns of each S1 (VCM side
-    first, as bottom-plate sampling already does on the opening edge), or a common-mode path
-    for the summing nodes. The row stays a listed miss; the channel's gain and INL rows are met.
+    Attempt on a copy of the extracted deck: S1's X side closing late as well as opening late
+    (the NOR's inputs both on the delayed S1), so plate B reaches VCM first: 0.84 %, next to no change,
+    since plate A floats until X arrives and keeps its charge whatever plate B does. What does
+    work, on the same copy: plate A held to VCM by an ideal switch for the first 4 ns of each
+    S1, X's side closing late: the share stays at 6.94 % and acc_steps reads 0.39 %. The cell
+    change it asks for (a TG from plate A to VCM gated by S1 and not its delayed copy, X's side
+    on the delayed copy) widens gf_acc and moves every pin that gf_core's routes reach, so it
+    waits for the next layout revision. The row stays a listed miss; the channel's gain and INL
+    rows are met.
 30. **CI time.** Each ngspice run of a long deck spent a quarter of its time on the analog clock
     pulse: four breakpoints a tick, each cutting the time step (an extracted `frame` at tt: 87094
     time points). The bench clock is now a sine that the bridge reads at mid-rail: 75308 time
@@ -216,3 +222,8 @@ Each design failure met while building, with its cause and its fix. Newest last.
     noise bench now takes its PSDs at 100 points a decade and interpolates them onto the 5 kHz
     grid for the weights: 16.126 e at tt against 16.127 e from the 20000-point sweeps, 80 s
     against about 4 min alone. The wake-up deck's idle is 10 us at 2 nA (the charge of 20 us at 1 nA).
+    The channel, frame, power-down and wake-up decks now run at signoff's reltol of 1e-4, not
+    1e-5 (one-thread copies of the extracted decks): channel at tt 528 to 318 s, gain 112.336 to
+    112.322 uV/e, INL 0.0141 to 0.0139 %, pedestal 2.027 to 2.047 mV; frame at ss_cold and ff_hot
+    within 0.02 % in gain and 80 uV in pedestal. The 1e-5 dates from the first channel runs, when
+    floating-node charge moved by mV a frame; that no longer shows. acc_steps keeps 1e-5.

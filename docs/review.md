@@ -23,8 +23,8 @@ build/signoff/NAME/spec/BENCH/CORNER/run.log.
 | R8 | Stability shown on a stand-in, with no break that survives extraction | `loop_acc` on gf_core and `loop_out` on gf_out, phases held static; gf_core brings OTA #1's outputs out (O1P/O1N) apart from the loads they drive (L1P/L1N), joined in gf_channel; gf_out does the same for OTA #2 | The benches inject at that pin pair, so the extracted core keeps the break (gf_core is drawn with O1P/O1N and L1P/L1N as separate labelled nets). The figures of R2 are on the extracted core. |
 | R9 | Cs and Cf scaled together lose the gain | the `gain` row at every corner | Cs and Cf were not scaled (5 and 6 units of 4.85 um). Gain 109.6 to 113.2 uV/e. |
 | R10 | Current spent on lines that current does not move | `noise` at every corner; `loop_acc`, `loop_out` | Capacitance, not current: the column band limit 3 to 6 pF (gf_pixel) and gf_ota's output loads 0.75 to 1.5 pF, currents held. Noise 16.1 to 18.2 e; every phase margin at least 75.9 deg. |
-| R11 | acc_steps blamed on the OTA's gain | runs on copies of the tt deck, one change each (design notes 25) | An ideal CMFB #1 (2.02 %), an ideal summing-node common-mode servo (1.98 %) and bottom-plate sampling (2.01 %) left the error where it was (2.01 %, schematic); extraction halved it (1.04 to 1.08 %). Not fixed: a listed miss of the project's own bar. |
-| R12 | gf_acc first reaches LVS inside the assembly | `signoff run signoff/gf_acc.toml` | DRC zero (KLayout and Magic), LVS match, alone; its row (Cs-path Ron, 16.5 kOhm worst) is held open because the switch bench also runs the undrawn gf_pixel and gf_fa (signoff/pending). |
+| R11 | acc_steps blamed on the OTA's gain | runs on copies of the tt deck that read every node with and without the X step (design notes 25, 28, 29); `signoff run signoff/gf_core.toml` | An ideal CMFB #1, an ideal summing-node servo and bottom-plate sampling left the schematic's 2.0 % where it was. Two causes found instead. S2's pfets held 4.7 times the nfets' channel charge, which OTA #1 turned into an error growing with its output: pfets sized to the nfets' gate area, schematic 2.20 to 0.16 % at tt and at most 0.49 % at the four corners. On the extracted core (0.88 to 1.10 %) OTA #1's floating input common mode builds up and plate A hands it back to X: an ideal servo on it reads 0.58 %, and plate A held to VCM at the start of S1 0.39 % (tt copies). That cell change is not built: a listed miss of the project's own 1 % bar after three attempts. |
+| R12 | gf_acc first reaches LVS inside the assembly | `signoff run signoff/gf_acc.toml` | DRC zero (KLayout and Magic), LVS match, alone; its row runs on `switch_acc`, a bench of gf_acc's own switches split from `switch`: Cs-path Ron 2.7 to 16.5 kOhm extracted (bar 20, worst ss_cold). |
 | R13 | CI headroom for the extracted core is about 1.4x | `.ci/run` prints its wall time and CPU-minutes | CI runs on this session's 8-core machine, both beside other sweeps: 4519a1a (with `make crossings` running for its first 23 minutes) 47 min wall and 241.5 CPU-min; 5cf2518 (beside `make mc` and `make crossings` throughout) 66 min and 275.9 CPU-min, the same figures. Alone, an extracted `channel` at tt took 11.7 min and a `frame` 4.3 min. Over the specification's 30-minute aim and the 200 CPU-min budget (pending `ci_time`); the long decks were merged and ordered first, and a larger time step (10 ns) and a looser reltol (3e-5) were tried on copies and saved nothing. The long decks were merged (power-up orders, mid-frame power-down and idle now share the wake-up bench) and run first. |
 | R14 | OTA #1's noise line counts the closed-loop noise gain | `noise`: OTA #1's summing-node noise v(I1P, I1N) at each transfer's end, chopped, referred like a sample of X; its output noise at the flip-around's sampling instant, once | OTA #1 6.5 to 9.5 e, and 1.6 to 2.0 e at the flip-around's instant. |
 | 2nd-1 | CMFB #2 never refreshed while the channel idles | `wakeup` bench: 1 nA (100 times the case's leakage) drawn from OTA #2's VCMFB through 20 us of idle, then a 2000 e frame against a settled frame of the same charge | 0.013 to 0.037 % (own row `idle_gain`, bar 1 %). |
@@ -34,3 +34,4 @@ build/signoff/NAME/spec/BENCH/CORNER/run.log.
 | 2nd-5 | References in any order: VRST before VDD drew 6.0 mA | `wakeup` bench: VDD first, then references first (4 us ramps), peak current from each reference; the frames after | Reset pfet's n-well on VRST; VCM reaches the channel through lvt nfets gated by VDD (gf_vcm). Peak 4.2 uA (own row `ref_current`, bar 10 uA), the displacement current of the macro's capacitors; gain of the frames after 109.3 to 113.0 uV/e. |
 | 2nd-6 | Bottom-plate sampling as planned | gf_acc's delay measured alone (design notes 22); `acc_steps` | S1's X side opens 6.8 to 14.5 ns after its VCM side, extracted (closes within 0.8 ns). acc_steps unchanged by it (R11). |
 | 2nd-7 | Host references through a real source | every bench that runs the channel feeds VCM and VRST through 200 Ohm (`bench/fixture.spice`); the channel's own 2 pF on VCM | Gain, INL and pedestal as above (R1, R5, R6). The `switch` and loop benches hold VCM ideal: they measure DC resistance and small-signal loops. |
+| noise-Cs | The noise bench must measure the capacitors it refers to (second issue, item 2) | `noise` at tt on the schematic core of two clean clones, one with the planted `cs_unit_count` patch (Cs drawn with 2 of its 5 units) | Cs read from the circuit 261 fF, 111 fF with the patch; the Cs kT/C line 7.7 to 10.1 e, the front end 11.9 to 10.6 e, the total 16.0 to 16.8 e: every line moves with the capacitor. |
