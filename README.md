@@ -42,24 +42,25 @@ gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the G
 ## Results
 
 Figures from `signoff run`, whole, on every configuration in `signoff/`, in the CI run on a clean
-clone of commit 5cf2518 (`.ci/run`: "5 passed, 0 failed"; the channel SIGNOFF OPEN, everything that
-fails on the pending list; gf_core, gf_ota and gf_cmfb SIGNOFF PASS; gf_acc OPEN). The accumulator
-core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2 run **extracted** from their Magic layouts
-(capacitance only); the pixel, the bias and the flip-around switches run as schematics. Corners: tt
-(1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+clone of commit 309d9a6 (`.ci/run`: "5 passed, 0 failed", 24 min wall and 148.0 CPU-min on 8
+cores; the channel SIGNOFF OPEN, everything that fails on the pending list; gf_core, gf_acc, gf_ota
+and gf_cmfb SIGNOFF PASS). The accumulator core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2
+run **extracted** from their Magic layouts (capacitance only); the pixel, the bias and the
+flip-around switches run as schematics. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C), ff_hot (1.98 V, 85 C).
 
 | figure | limit | worst (corner); range | status |
 |---|---|---|---|
-| input-referred noise, estimate | <= 30 e rms (stretch 20) | 18.2 e (ss_hot); 16.1 to 18.2 | met, stretch met |
-| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.027 % (ss_hot) | met, stretch met |
-| conversion gain | 90 to 150 uV/e | 109.6 (ss_hot) to 113.2 (tt) | met at all four corners |
-| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.23 % (tt) | met |
+| input-referred noise, estimate | <= 30 e rms (stretch 20) | 18.4 e (ss_hot); 16.2 to 18.4 | met, stretch met |
+| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.015 % (ss_cold) | met, stretch met |
+| conversion gain | 90 to 150 uV/e | 109.2 (ss_hot) to 112.5 (tt) | met at all four corners |
+| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.20 % (tt) | met |
 | accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 83.5 (ss_cold, hold) | met |
 | accumulator OTA phase margin, CM | >= 55 deg | 89.4 (ss_cold) | met |
-| accumulator OTA phase margin, reset | >= 55 deg | 75.9 (ss_cold) | met |
+| accumulator OTA phase margin, reset | >= 55 deg | 76.0 (ss_cold) | met |
 | output OTA phase margin, DM / CM | >= 55 deg | 79.2 / 89.6 (ss_cold) | met |
-| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.018 % (ss_cold) | met |
-| bias start-up | <= 5 us | 1.21 us (ss_cold) | met |
+| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.032 % (tt) | met |
+| bias start-up | <= 5 us | 1.22 us (ss_cold) | met |
 | power-down current | <= 2 uA | 0.45 uA (ff_hot) | met |
 | active power, tt | <= 0.55 mW | 0.145 mW | met |
 | real-number model against transistors | within 2 % | - | not built yet (pending) |
@@ -67,18 +68,19 @@ core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2 run **extracted** from the
 
 The project's own rows in the same run: peak current from VRST or VCM while VDD and the references
 come up in either order 4.2 uA (<= 10, ss_cold); a 2000 e frame after PD cut the frame before it
-at tick 250, 0.22 % from a settled frame (<= 1, tt); a frame after 20 us of idle with CMFB #2's node
-leaking 1 nA, 0.037 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us after PD falls starts its
-frame at every corner; worst switch on-resistance 19.7 kOhm (<= 20, ss_cold), clamp 7.2 kOhm (<= 10);
-leakage drift over a frame 0.32 mV (<= 1); OTA gain over +-0.3 V differential 67.3 dB (>= 66,
-ss_hot, gf_ota extracted with a bench bias); gf_core's supply 39.6 uA (<= 60, ff_hot); accumulator
-steps against the droop law 1.08 % (own bar 1 %, a listed miss, ff_hot). The drawn cells alone:
-gf_core's charge gain 1.76 to 1.79 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's convergence 0.15 %
-(<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors (KLayout deck and Magic) and
-an LVS match. All four planted faults were caught: Ccl drawn with one unit of four (gain 54.7 to
-56.8 uV/e), the start-up injector's switch tied off (start-up 20 to 23 us), a Cs unit count that
-the layout does not share and the summing-node pair crossed at gf_core's assembly (both by LVS of
-gf_core).
+at tick 250, 0.24 % from a settled frame (<= 1, ss_hot); a frame after 10 us of idle with CMFB #2's
+node leaking 2 nA, 0.055 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us after PD falls
+starts its frame at every corner; worst switch on-resistance 19.7 kOhm (<= 20, ss_cold), gf_acc's
+Cs path 16.5 kOhm (<= 20), clamp 7.2 kOhm (<= 10); leakage drift over a frame 0.33 mV (<= 1); OTA
+gain over +-0.3 V differential 67.3 dB (>= 66, ss_hot, gf_ota extracted with a bench bias);
+gf_core's supply 39.6 uA (<= 60, ff_hot); accumulator steps against the droop law 0.88 to 1.10 %
+(own bar 1 %, a listed miss at ss_hot and ff_hot, three attempts in the design notes). The drawn
+cells alone: gf_core's charge gain 1.75 to 1.78 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's
+convergence 0.15 % (<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors
+(KLayout deck and Magic) and an LVS match. All four planted faults were caught: Ccl drawn with one
+unit of four (gain 54.6 to 56.6 uV/e), the start-up injector's switch tied off (start-up 20 to 23
+us), a Cs unit count that the layout does not share and the summing-node pair crossed at gf_core's
+assembly (both by LVS).
 
 Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
 (`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and

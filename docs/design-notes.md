@@ -207,9 +207,10 @@ Each design failure met while building, with its cause and its fix. Newest last.
     since plate A floats until X arrives and keeps its charge whatever plate B does. What does
     work, on the same copy: plate A held to VCM by an ideal switch for the first 4 ns of each
     S1, X's side closing late: the share stays at 6.94 % and acc_steps reads 0.39 %. The cell
-    change it asks for (a TG from plate A to VCM gated by S1 and not its delayed copy, X's side
-    on the delayed copy) widens gf_acc and moves every pin that gf_core's routes reach, so it
-    waits for the next layout revision. The row stays a listed miss; the channel's gain and INL
+    change it asks for (a switch from plate A to VCM or plate B, on from S1's rise to the end of
+    the first delay stage; X's side on the second stage, so the two never overlap while X floats)
+    needs two more gates in gf_acc's driver row, which widens the cell and moves every pin that
+    gf_core's routes reach, so it waits for the next layout revision. The row stays a listed miss; the channel's gain and INL
     rows are met.
 30. **CI time.** Each ngspice run of a long deck spent a quarter of its time on the analog clock
     pulse: four breakpoints a tick, each cutting the time step (an extracted `frame` at tt: 87094
