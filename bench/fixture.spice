@@ -1,6 +1,7 @@
 * Channel bench surroundings: supplies, host references, sensor, sequencer, ADC loads.
 * A deck defines `vpd pd_a 0 ...` (1 = power-down), `vstart start_a 0 ...` and the charge source.
-* reltol 1e-4, signoff's: against 1e-5, gain within 0.02 % and pedestal within 80 uV (design notes)
+* reltol 1e-4 from signoff/channel.toml's [spice] options: against 1e-5, gain within 0.02 % and
+* pedestal within 80 uV (design notes)
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 

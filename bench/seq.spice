@@ -1,6 +1,6 @@
 * gf_seq in d_cosim (Icarus) on a 16 MHz clock; PD drives the macro pin and the sequencer.
 * rst_n held high: reset comes from PD
-* clock as a sine read at mid-rail: rises at 31.76 ns + n 62.5 ns, within one time step (<= 2 ns);
+* clock as a sine read at mid-rail: rises at 31.76 ns + n 62.5 ns, late by at most one time step;
 * a pulse's four breakpoints a tick cost the decks a quarter of their time
 vclk clk_a 0 sin({vdd/2} {vdd/2} 16meg 16.135n 0 -90)
 vrstn rstn_a 0 {vdd}

@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1520 1530 0 1 {name=l163 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {MS1An: S1 TGs lvt 1.0/0.15 + 2.0/0.35: Ron
 <= 16.4 kOhm at ss 1.62 V -40 C over VCM +-0.3 V
-(bar 20 k; bench switch), the least area that
+(bar 20 k; bench switch_acc), the least area that
 meets it (injection, leakage)} 1440 1545 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1500 0 0 {name=MS1Ap L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l165 sig_type=std_logic lab=pa}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 280 1800 0 0 {name=l178 sig_type=std_logic lab=t0d}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l179 sig_type=std_logic lab=SUMP}
 C {devices/lab_pin.sym} 320 1800 0 1 {name=l180 sig_type=std_logic lab=VSS}
 T {MS20Ap: S2 pfets 0.42/0.35, gate area of the
-nfets': their channel charges cancel when S2 opens;
+nfets': their channel charges about cancel at S2's opening;
 with 2.0 the net charge, turned differential by
 OTA #1, bent acc_steps 2.2 % (design notes)} 440 1870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MS20Ap L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
