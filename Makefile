@@ -10,7 +10,7 @@ CORNERS    := tt ss_cold ss_hot ff_hot
 LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all build netlist seq layout channel corners mc crossings test core model spectrum sequencer clean
+.PHONY: all build netlist seq layout channel corners mc crossings test core model spectrum weights sequencer datasheet clean
 
 all: netlist
 
@@ -80,6 +80,30 @@ core: build
 	signoff extract signoff/gf_core.toml gf_core
 	$(PYTHON_EXE) scripts/layout_png.py build/extracted/gf_core.gds docs/gf_core.png 1200
 
-model spectrum sequencer:
-	@echo "make $@: not built yet (see signoff/pending: the real-number model and spectrum, and" \
-	  "the sequencer's own bench, reset test and flow are later work)"; exit 1
+# The real-number model: block runs at CORNER give its parameters (build/model/CORNER/params.txt),
+# then a transistor frame and the model on the same charges; prints each parameter with its run.
+MODEL_RUN = build/model/sim.$(CORNER)/spec/model/$(CORNER)
+model: build
+	@mkdir -p build/model/$(CORNER)
+	@rm -f $(MODEL_RUN)/params.txt
+	signoff sim signoff/channel.toml model --corner $(CORNER) --samples 0 --out build/model/sim.$(CORNER)
+	@test -s $(MODEL_RUN)/params.txt || { echo "make model: no parameters written (see $(MODEL_RUN)/command.log)"; exit 1; }
+	@grep -q "^gain_err_pct = " $(MODEL_RUN)/command.log || { echo "make model: the model bench did not finish (see $(MODEL_RUN)/command.log)"; exit 1; }
+	@cp $(MODEL_RUN)/params.txt build/model/$(CORNER)/params.txt
+	@cat $(MODEL_RUN)/command.log
+
+# Mn K-alpha and K-beta events through the model at CORNER's parameters, made by `make model` if
+# missing; a fixed seed; histogram in docs/spectrum.png
+EVENTS       ?= 5000
+MODEL_PARAMS ?= build/model/$(CORNER)/params.txt
+$(MODEL_PARAMS):
+	$(MAKE) model CORNER=$(CORNER)
+spectrum: $(MODEL_PARAMS)
+	tclsh scripts/spectrum.tcl -events $(EVENTS) $(MODEL_PARAMS)
+
+# an event's weight by its arrival tick (docs/weights.png)
+weights: $(MODEL_PARAMS)
+	tclsh scripts/weights.tcl $(MODEL_PARAMS)
+
+sequencer:
+	@echo "make $@: not built yet"; exit 1

@@ -1,35 +1,6 @@
-* startup: gf_bias start-up from the all-zero state (supply ramp) and from power-down release
-*
-* Figures: t_start_a_us (supply ramp 0 -> vdd in 1 us, PD low, uic from zero), t_start_b_us (PD held
-* high 5 us with VDD up, then released), t_start_us = the worse (locked row: <= 5 us; plan 4.5: start
-* <= 1 us, settle <= 2 us), i_unit_ua (reference-branch current, settled), i_mirror_n_ua and
-* i_mirror_p_ua (cascoded NMOS and PMOS mirror units, settled), i_bias_ua (gf_bias supply current
-* with start-up, settled), i_pd_bias_ua (gf_bias supply current with PD held, from the transient).
-* Each t_start is the time from the ramp's end (or PD release) until all three probe currents stay
-* within 1 % of their values at 25 us (20 us or more after the event), found from the last sample
-* outside the band (vector arithmetic, so nothing here can fail).
-*
-* gf_bias sizes and their reasons (the netlist drops the schematic's texts):
-*  M1 nfet W=2 L=1 diode: VBN is its gate at 5 uA (bias contract). M2a-d: four such units (M = 4),
-*   separate instances for their own mismatch draws. R1 res_high_po 0.35 x 13.5 um (~14.5 kOhm):
-*   I R1 = VGS1 - VGS2, 5.0 uA in M1 at tt (res_high_po, not res_xhigh_po: tool-notes).
-*  M3, M4 pfet W=4 L=1: 1:1 mirror; M4 diode, VBP is its gate at 5 uA (contract).
-*  VCN branch at 1/4 unit (1.25 uA): M5a-d four M4 units in series (same density as the unit),
-*   M6a-d four NMOS cascode units (W=2 L=0.5) in series = a cascode replica at unit density,
-*   R2 0.35 x 250 um: 1.25 uA x R2 sets the NMOS mirror Vds to Vdsat + ~0.1 V; I x R tracks Vov.
-*  VCP branch at 1/4 unit: M7a-d four M1 units in series, M8a-d four PMOS cascode units
-*   (W=4 L=0.5) in series, R3 0.35 x 300 um: PMOS mirror |Vds| = Vdsat + ~0.1 V.
-*  Start-up, no current once started: sense node S is pulled to VCN by Msl (gate VCP) while the
-*   core is at zero (VCP high, VCN low), which turns on the injector Mj (PMOS into VBN). Once the
-*   core runs, VCP < VCN at every corner, Msl is off and Msu (a 0.42/1 copy of M4) holds S at VDD
-*   with leakage only. Mj and Mjs are W=1 L=0.5 so that VBN rises fast at ss_cold.
-*   PD: Mjs (series switch) opens the injector, Mss opens the sense path and
-*   Msf forces S to VDD (started), so nothing fights the PD clamps Mc1-Mc4.
-*
-* Bench loads: 1 pF on VBN and VBP and 0.5 pF on VCN and VCP stand for the channel's mirror gates
-* and wiring (an estimate, larger than the first-cut cells' gate area).
-*
-* Run: signoff sim signoff/channel.toml startup --corner CORNER --samples 0
+gayfeather-cms startup: gf_bias from the all-zero state (supply ramp) and from PD release
+* t_start: until all three probe currents stay within 1 % of their values at 25 us
+* bench loads on the bias nodes: the channel's mirror gates and wiring, an estimate
 
 * ---------- case (a): all-zero state, supply ramp 0 -> vdd in 1 us, PD low ----------
 Vdda vdda 0 PWL(0 0 1u {vdd})
@@ -114,6 +85,14 @@ let i_bias_ua = ibias[last]*1e6
 let ipdv = -i(Vddb)
 let win = (time ge 4e-6)*(time le 4.9e-6)
 let i_pd_bias_ua = mean(ipdv*win)/mean(win)*1e6
+* probe currents over their settled values, for the datasheet's wake-up plot
+let nra = ira / fra
+let nna = ina / fna
+let npa = ipa / fpa
+let nrb = irb / frb
+let nnb = inb / fnb
+let npb = ipb / fpb
+wrdata startup.dat nra nna npa nrb nnb npb
 echo "t_start_a_us = $&t_start_a_us"
 echo "t_start_b_us = $&t_start_b_us"
 echo "t_start_us = $&t_start_us"

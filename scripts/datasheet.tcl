@@ -1,0 +1,153 @@
+# Datasheet tables from a sign-off run: tclsh scripts/datasheet.tcl RUN_LABEL [SIGNOFF_OUT]
+set label [lindex $argv 0]
+set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/signoff"}]
+if {$label eq ""} { puts stderr "usage: tclsh scripts/datasheet.tcl RUN_LABEL \[SIGNOFF_OUT\]"; exit 2 }
+set corners {tt ss_cold ss_hot ff_hot}
+package require csv
+
+proc fail {msg} { puts stderr "datasheet: $msg"; exit 1 }
+proc slurp {path} {
+    if {[catch {open $path} f]} { fail "cannot read $path" }
+    set t [read $f]; close $f; return $t
+}
+
+# [[spec]] rows of the configurations: name -> {min max unit}
+set spec [dict create]
+foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.toml} {
+    set name ""
+    foreach line [split [slurp $toml] \n] {
+        if {[string match {\[\[*} $line]} { set name ""; set inspec [string match {\[\[spec\]\]*} $line]; continue }
+        if {![info exists inspec] || !$inspec} continue
+        if {[regexp {^name\s*=\s*"([^"]+)"} $line -> name]} { dict set spec $name {min "" max "" unit ""} }
+        if {$name ne "" && [regexp {^(min|max|unit)\s*=\s*"?([^"]*)"?\s*$} $line -> k v]} { dict set spec $name $k $v }
+    }
+}
+
+# values.csv: row,where,value,unit,netlist
+set vals [dict create]
+foreach cfg {channel gf_core} {
+    set csv $out/$cfg/spec/values.csv
+    foreach line [lrange [split [string trim [slurp $csv]] \n] 1 end] {
+        lassign [csv::split $line] row where value
+        if {$value ne ""} { dict set vals $row $where $value }
+    }
+}
+
+proc num {v} {
+    if {![string is double -strict $v]} { return $v }
+    set a [expr {abs($v)}]
+    if {$a >= 100} { return [format %.1f $v] }
+    if {$a >= 10} { return [format %.2f $v] }
+    if {$a >= 0.1} { return [format %.3f $v] }
+    return [format %.2g $v]
+}
+
+proc limit {row} {
+    global spec
+    if {![dict exists $spec $row]} { fail "no \[\[spec\]\] row $row" }
+    set lo [dict get $spec $row min]; set hi [dict get $spec $row max]
+    if {$lo ne "" && $hi ne ""} { return "$lo to $hi" }
+    if {$lo ne ""} { return ">= $lo" }
+    return "<= $hi"
+}
+
+# parameter, row, netlist
+set table {
+    {"conversion gain, differential" gain "core extracted"}
+    {"gain mismatch, sigma/mean (10 samples, tt)" gain_sigma "core extracted"}
+    {"INL, 100 to 3000 e, of 3000 e" inl "core extracted"}
+    {"input-referred noise, estimate" noise "core extracted"}
+    {"active power" power "core extracted"}
+    {"power-down current" pd_current "core extracted"}
+    {"wake-up: frame 5 us after PD release, gain error" wakeup "core extracted"}
+    {"bias start-up, to 1 % of settled current" startup "schematic"}
+    {"OTA #1 phase margin, DM, accumulate phase" pm_acc "core extracted"}
+    {"OTA #1 phase margin, CM" pm_acc_cm "core extracted"}
+    {"OTA #1 phase margin, reset" pm_acc_rst "core extracted"}
+    {"OTA #2 phase margin, DM" pm_out "OTA extracted"}
+    {"OTA #2 phase margin, CM" pm_out_cm "OTA extracted"}
+    {"OTA DC gain over +-0.3 V differential" ota_gain "OTA extracted"}
+    {"gf_core supply current" ota_current "core extracted"}
+    {"switch Ron, clamp" switch_ron_clamp "schematic"}
+    {"switch Ron, Ch path and CMFB" switch_ron "schematic"}
+    {"switch Ron, Cs path" switch_ron_acc "extracted"}
+    {"leakage drift over a frame, X and Ch" switch_drift "schematic"}
+    {"leakage drift over a frame, summing nodes" switch_drift_sum "extracted"}
+    {"frame after 10 us idle, 2 nA from CMFB #2, gain error" idle_gain "core extracted"}
+    {"frame after a mid-frame PD, gain error" pd_midframe "core extracted"}
+    {"reference current while supplies come up" ref_current "core extracted"}
+    {"accumulator steps against the droop law" acc_steps "core extracted"}
+    {"model gain" model_gain "model"}
+    {"model against transistors, gain" model "model"}
+}
+
+set rows {}
+lappend rows "| parameter | min | typ (tt) | max | limit | unit | netlist |"
+lappend rows "|---|---|---|---|---|---|---|"
+foreach t $table {
+    lassign $t what row net
+    if {![dict exists $vals $row]} { fail "$row has no value in $out" }
+    set v [dict get $vals $row]
+    set nums {}
+    dict for {w x} $v { if {[string is double -strict $x]} { lappend nums $x } }
+    if {![llength $nums]} { fail "$row has no number in $out" }
+    set lo [tcl::mathfunc::min {*}$nums]; set hi [tcl::mathfunc::max {*}$nums]
+    set typ [expr {[dict exists $v tt] ? [num [dict get $v tt]] : "-"}]
+    if {[dict size $v] == 1} { set lo ""; set hi "" } else { set lo [num $lo]; set hi [num $hi] }
+    if {$typ eq "-" && [dict size $v] == 1} { set typ [num [lindex [dict values $v] 0]] }
+    lappend rows "| $what | $lo | $typ | $hi | [limit $row] | [dict get $spec $row unit] | $net |"
+}
+
+# bench figures that are no row: pedestal, hold ripple, the noise lines
+proc figure {bench corner name} {
+    global out
+    foreach f [list $out/channel/spec/$bench/$corner/run.log $out/channel/spec/$bench/$corner/command.log] {
+        if {[file exists $f]} {
+            foreach line [split [slurp $f] \n] {
+                if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> x]} { set val $x }
+            }
+            if {[info exists val]} { return $val }
+        }
+    }
+    fail "$bench at $corner printed no $name"
+}
+set lines {
+    {front_end_e "front end (follower, sink, clamp, switches)"}
+    {ota1_e "OTA #1 in the transfers"}
+    {ktc_cs_e "Cs kT/C, 16 samples"}
+    {ota1_fa_e "OTA #1 at the flip-around's sampling"}
+    {clamp_residue_e "clamp and reset residue"}
+    {ktc_arst_e "ARST kT/Cf"}
+    {ktc_fa_e "flip-around kT/Ch"}
+    {ota2_e "OTA #2"}
+    {noise_e "total (rss)"}
+}
+set nrows {}
+lappend nrows "| line, e rms at SN | [join $corners { | }] |"
+lappend nrows "|---|---|---|---|---|"
+foreach l $lines {
+    lassign $l n what
+    set r "| $what |"
+    foreach c $corners { append r " [num [figure noise $c $n]] |" }
+    lappend nrows $r
+}
+set prow "| dark-frame pedestal, mV |"
+set hrow "| output ripple over VALID, uV p-p |"
+foreach c $corners {
+    append prow " [num [figure frame $c pedestal_mv]] |"
+    append hrow " [num [figure channel $c hold_ripple_uv]] |"
+}
+
+puts "<!-- generated by scripts/datasheet.tcl from $label -->"
+puts "Electrical characteristics over the four corners, from $label."
+puts ""
+puts [join $rows \n]
+puts ""
+puts "Noise lines (estimate: .noise on each phase with the CMS weights, plus kT/C), from the same run:"
+puts ""
+puts [join $nrows \n]
+puts ""
+puts "| figure | [join $corners { | }] |"
+puts "|---|---|---|---|---|"
+puts $prow
+puts $hrow

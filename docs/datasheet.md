@@ -1,0 +1,125 @@
+# gayfeather-cms datasheet
+
+gayfeather-cms is one channel of a hybrid soft X-ray imager, a SKY130 (sky130A) hard macro built
+from 1.8 V transistors. A bonded diode tier sits above it; the channel turns one pixel's sense node
+into a differential voltage, one value per event, by switched-capacitor correlated multiple
+sampling. A clamp capacitor stores the source-follower level at frame start; the accumulator then
+adds eight samples after the hit and subtracts eight taken before it, each the change from the
+clamp, so the pedestal never accumulates; a flip-around stage holds the result for the ADC. A
+power-down pin and a defined wake-up let the host gate idle columns. Gain and pedestal are
+untrimmed.
+
+Figures below name the run that made them and whether the blocks ran as schematic, extracted
+(Magic, capacitance only) or through the real-number model. Every noise figure is an estimate:
+ngspice's transient is noiseless and has no periodic noise analysis, so noise is `.noise` on each
+phase, weighted by the frame, plus kT/C.
+
+## Block diagram
+
+```
+ HV (VRST + 18 V)
+   |  sensor (bench model): linearly graded junction, 10.4 fF at 18 V; holes: SN rises
+   SN --+------------------------------------+
+        | gf_pixel                           |
+ VRST --[reset pfet, RSTB; n-well on VRST]   |
+        +--|source follower|-- COL --[sink, VBN] -- 6 pF column band limit
+                    COL --||Ccl 4 pF||-- X --[clamp TG, CLAMP]-- VCMI
+ VCM --[gf_vcm: lvt nfets gated by VDD]-- VCMI (2 pF)
+   X --> gf_acc: S1 samples X on Cs (250 fF drawn) against VCMI, bottom plate first;
+         S2 floats Cs across the summing nodes, SGN swaps its plates and chops OTA #1;
+         Cf 300 fF a side, ARST resets it
+         --> gf_ota #1 (folded cascode) + gf_cmfb #1            [gf_core, drawn]
+   ACCP/ACCN --> gf_fa: flip-around track-and-hold, Ch 500 fF a side
+         --> gf_ota #2 + gf_cmfb #2 --> OUTP/OUTN, each into the ADC's 1 pF
+   gf_bias (beta multiplier, start-up, PD) --> VBN VBP VCN VCP
+   gf_seq (SystemVerilog, 16 MHz) --> the phases; READY VALID
+```
+
+The conversion gain is CG = (q / C_SN) A_SF r W (2 Cs / Cf) A_FA, with r = Ccl / (Ccl + Cs + Cx),
+the droop k = Cs / (Ccl + Cs + Cx) that each S1 takes from the floating X, and
+W = sum over the eight after-samples of (1 - k)^(i - 1).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| SN | analog in | the pixel's sense node (bonded diode) |
+| VRST | reference in | reset level, 1.3 V from the host |
+| VCM | reference in | output common mode, VDD / 2 from the host |
+| PD | in | power-down, active high, asynchronous |
+| RSTB, CLAMP, ARST, S1, S2, SGN | in | pixel reset (low), clamp, accumulator reset, sample, transfer, chopper sign |
+| CA1, CA2, CB1, CB2 | in | refresh phases of CMFB #1 and #2 |
+| FTRK, FHLD | in | flip-around track and hold |
+| OUTP, OUTN | analog out | differential output, into up to 1 pF each |
+| clk, rst_n, start | in (gf_seq) | 16 MHz clock, reset (low), frame request |
+| ready, valid | out (gf_seq) | a START is taken; the output may be sampled |
+
+gf_seq drives the phase pins; READY and VALID go to the host.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| VRST | 1.3 V, through up to 200 Ohm |
+| VCM | VDD / 2, through up to 200 Ohm |
+| sensor bias (bench) | HV = VRST + 18 V |
+| clock | 16 MHz (1 tick = 62.5 ns; 1 us a sample) |
+| charge range | 0 to 3000 e per event |
+
+VDD, VRST and VCM may come up in any order; the references see only gates, switches and capacitors.
+
+## Frame timing
+
+A frame starts on the clock edge that sees START high while READY is high; that edge begins tick 0
+and READY falls on it. A frame is 338 ticks; with START held high frames follow every 339 ticks
+(21.19 us).
+
+| slot | ticks | phases |
+|---|---|---|
+| reset | 0 to 31 | RSTB = 0, CLAMP = 1, ARST = 1, S1 = 1 (Cs emptied against the clamped X) |
+| clamp | 32 to 47 | RSTB = 1, CLAMP = 1, ARST = 1 |
+| release | 48, 49 | CLAMP falls at 48, ARST at 49 |
+| before, 8 samples | 50 to 177 | sample tick j = (t - 50) mod 16: S1 at j = 0 to 6, S2 at j = 8 to 14, SGN = 0 |
+| hit | 178 to 193 | SGN rises at 178 and stays high; the event arrives here |
+| after, 8 samples | 194 to 321 | as before, SGN = 1 |
+| output | 322 to 337 | FTRK 322 to 329; FHLD from 331 until the next frame's tick 321 |
+| VALID | 335 to 350 | 16 ticks, running on into the next frame's reset while FHLD holds |
+| idle | from 338 | READY = 1; pixel in reset, CLAMP and ARST on |
+
+CMFB refresh is two non-overlapping phases of a 4-tick period, locked to the frame's tick inside a
+frame (phase 1 at t = 1 mod 4, phase 2 at t = 3 mod 4). CMFB #1 refreshes in reset and clamp up
+to tick 43 and at j = 1 and 3 of each sample, never within 4 ticks of S2 falling, and free-runs
+outside frames. CMFB #2 refreshes once while FTRK is high (ticks 322 and 324), is frozen under FHLD
+while VALID is high, and free-runs from the tick after VALID falls until the next frame's tick 321.
+The bottom-plate order within S1 (the VCM side of Cs opening first) is made inside gf_acc by a
+local delay of 6.8 to 14.5 ns (drawn).
+
+## Power-down and wake-up
+
+PD high, or rst_n low, forces the safe state at once, between clock edges: the pixel in reset,
+CLAMP and ARST on, S1, S2, SGN, the refresh phases, FTRK and FHLD off, READY and VALID low. The
+bias nodes are clamped and the supply current is leakage only. On release a two-flop synchroniser
+restarts the sequencer; READY rises on the 79th clock edge after PD falls (at most 4.94 us), so a
+START pulsed for one clock 5.00 us after PD falls starts a frame. The refresh phases free-run
+meanwhile, so both CMFB loops converge before the frame's own reset.
+
+<!-- wake-up plot -->
+
+## Electrical characteristics
+
+<!-- table -->
+
+## Event weights outside the hit slot
+
+<!-- weights -->
+
+## Spectrum
+
+<!-- spectrum -->
+
+## Layout
+
+<!-- layout -->
