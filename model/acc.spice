@@ -27,7 +27,9 @@ vs1a s1a 0 pulse(0 {vdd} 4.125u 1n 1n 436.5n 1u 8)
 vs1b s1b 0 pulse(0 {vdd} 13.125u 1n 1n 436.5n 1u 8)
 vs2a s2a 0 pulse(0 {vdd} 4.625u 1n 1n 436.5n 1u 8)
 vs2b s2b 0 pulse(0 {vdd} 13.625u 1n 1n 436.5n 1u 8)
-bs1 s1 0 v = v(s1a) + v(s1b)
+* S1 also in the reset, 1 to 2 us, as the frame empties Cs against the clamped X
+vs1r s1r 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
+bs1 s1 0 v = v(s1a) + v(s1b) + v(s1r)
 bs2 s2 0 v = v(s2a) + v(s2b)
 * CMFB #1: free-running to 3.0 us, then CA1 at tick 1 and CA2 at tick 3 of each sample
 vca1f ca1f 0 pulse(0 {vdd} 0 1n 1n 60.5n 250n 12)
