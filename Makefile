@@ -105,5 +105,7 @@ spectrum: $(MODEL_PARAMS)
 weights: $(MODEL_PARAMS)
 	tclsh scripts/weights.tcl $(MODEL_PARAMS)
 
+# gf_seq: its self-checking bench around the model, the Icarus reset test, the OpenROAD flow
 sequencer:
-	@echo "make $@: not built yet"; exit 1
+	tclsh scripts/seq_bench.tcl
+	tclsh scripts/seq_reset.tcl
