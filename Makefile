@@ -10,7 +10,7 @@ CORNERS    := tt ss_cold ss_hot ff_hot
 LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all build netlist seq layout channel corners mc crossings test core model spectrum weights sequencer datasheet clean
+.PHONY: gnuplot all build netlist seq layout channel corners mc crossings test core model spectrum weights sequencer datasheet clean
 
 all: netlist
 
@@ -98,14 +98,25 @@ EVENTS       ?= 5000
 MODEL_PARAMS ?= build/model/$(CORNER)/params.txt
 $(MODEL_PARAMS):
 	$(MAKE) model CORNER=$(CORNER)
-spectrum: $(MODEL_PARAMS)
+spectrum: $(MODEL_PARAMS) gnuplot
 	tclsh scripts/spectrum.tcl -events $(EVENTS) $(MODEL_PARAMS)
 
 # an event's weight by its arrival tick (docs/weights.png)
-weights: $(MODEL_PARAMS)
+weights: $(MODEL_PARAMS) gnuplot
 	tclsh scripts/weights.tcl $(MODEL_PARAMS)
+
+# Plots need gnuplot (Debian's gnuplot-nox); installed here where it is missing
+gnuplot:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+# The datasheet's tables and curves from the last `make test` (build/signoff); RUN names that run
+RUN ?= the last make test
+datasheet: gnuplot
+	tclsh scripts/plots.tcl "$(RUN)"
+	tclsh scripts/datasheet.tcl "$(RUN)"
 
 # gf_seq: its self-checking bench around the model, the Icarus reset test, the OpenROAD flow
 sequencer:
 	tclsh scripts/seq_bench.tcl
 	tclsh scripts/seq_reset.tcl
+	tclsh flow/run.tcl

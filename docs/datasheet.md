@@ -110,7 +110,8 @@ meanwhile, so both CMFB loops converge before the frame's own reset.
 
 ## Electrical characteristics
 
-<!-- table -->
+<!-- begin table -->
+<!-- end table -->
 
 ## Event weights outside the hit slot
 

@@ -228,3 +228,31 @@ Each design failure met while building, with its cause and its fix. Newest last.
     112.322 uV/e, INL 0.0141 to 0.0139 %, pedestal 2.027 to 2.047 mV; frame at ss_cold and ff_hot
     within 0.02 % in gain and 80 uV in pedestal. The 1e-5 dates from the first channel runs, when
     floating-node charge moved by mV a frame; that no longer shows. acc_steps keeps 1e-5.
+
+## The model and the sequencer's own checks
+31. **The model's accumulator pedestal read 9.4 mV against the frame's 2.0.** The accumulator
+    block (model/acc.spice) first left S1 off through its reset, so Cs came into the first sample
+    with the charge of the operating point, where its plates float. The frame empties Cs in its
+    reset slot (S1 on with the clamp). Fix: S1 on from 1 to 2 us in the block as well: 2.8 mV
+    (tt, `make model`); gain and droop moved by 0.01 % (step gain 1.76759 to 1.76781).
+32. **The column settles in 83 ns, not a few.** The 6 pF column band limit (note 27) over the
+    follower's gm gives one time constant of 83 ns at tt (pixel block, X to 63 %), and SN itself
+    rises a further third as the follower's gate charge is bootstrapped. A charge that lands
+    20 ns before a block's first S1 is not settled: the accumulator block puts it 1 us ahead,
+    and the model carries the time constant, so an event close to an S1 edge gets its partial
+    weight.
+33. **Model against transistors: which droop.** With k from the static share Cs / (Ccl + Cs + Cx)
+    (S1 on against S1 off, 0.0700 at tt) the model read 1.4 % under the transistor frame; the
+    droop that X shows over the 16 real samples is 0.0678, since Cs is not quite empty at each S1
+    (notes 28, 29). The model takes k from X's decay in the accumulator block and
+    r_on = (1 - k) r_off from the same run: 0.46 % at tt.
+34. **Icarus traps met by the model and the sequencer's benches.** `$isunknown` of a
+    concatenation returns 1 for known bits (test the reduction XOR against X instead); a
+    declaration initialiser (`logic pd = 1'b1`) makes no event at time 0, so gf_seq's
+    asynchronous reset waited for the first clock edge and hid a register missing from reset
+    (assign PD in an initial block); `/usr/bin/iverilog` is Icarus 12, without `break`
+    (`scripts/model_run.tcl` refuses it); the model stops on overlapping phases, which turned a
+    planted overlap into a crash rather than a count (the self-checking bench feeds the model
+    1 ps late and holds it in PD on a bad phase, and counts it). 5000 frames of one channel took
+    24 s, gf_seq alone about 4.5 s a thousand frames: the spectrum runs eight models on one
+    sequencer, 3.5 s.
