@@ -31,7 +31,8 @@ accumulator core (gf_acc, OTA #1 and its CMFB) is drawn in Magic and signed off 
 ```
 
 Frame (21.19 us, one event): reset 2 us (S1 on: Cs emptied), clamp 1 us, release, 8 samples
-before, hit slot, 8 samples after, output; 1 us a sample. The tick table is in `rtl/gf_seq.sv`.
+before, hit slot, 8 samples after, output; 1 us a sample. The tick table, pins, operating
+conditions and every figure over the corners are in the [datasheet](docs/datasheet.md).
 
 ![gf_core as drawn: gf_acc left (switch rows over the Cs/Cf array), OTA #1 top right between its two
 load capacitors, CMFB #1 below it](docs/gf_core.png)
@@ -63,8 +64,11 @@ flip-around switches run as schematics. Corners: tt (1.8 V, 25 C), ss_cold (1.62
 | bias start-up | <= 5 us | 1.22 us (ss_cold) | met |
 | power-down current | <= 2 uA | 0.45 uA (ff_hot) | met |
 | active power, tt | <= 0.55 mW | 0.145 mW | met |
-| real-number model against transistors | within 2 % | - | not built yet (pending) |
-| sequencer bench, reset test, flow | 0 failures, 0 X, 0 violations, slack >= 0 | - | not built yet (pending) |
+| real-number model against transistors, conversion gain | within 2 % | 0.58 % (ff_hot); 0.22 to 0.58 | met |
+| sequencer's self-checking bench around the model | 0 failures | 0 | met |
+| Icarus reset test, outputs unknown after reset | 0 | 0 | met |
+| sequencer through OpenROAD (sky130hd): routing violations | 0 | 0 | met |
+| setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 2.47 / 0.14 ns | met |
 
 The project's own rows in the same run: peak current from VRST or VCM while VDD and the references
 come up in either order 4.2 uA (<= 10, ss_cold); a 2000 e frame after PD cut the frame before it
@@ -73,14 +77,17 @@ node leaking 2 nA, 0.055 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us 
 starts its frame at every corner; worst switch on-resistance 19.7 kOhm (<= 20, ss_cold), gf_acc's
 Cs path 16.5 kOhm (<= 20), clamp 7.2 kOhm (<= 10); leakage drift over a frame 0.33 mV (<= 1); OTA
 gain over +-0.3 V differential 67.3 dB (>= 66, ss_hot, gf_ota extracted with a bench bias);
-gf_core's supply 39.6 uA (<= 60, ff_hot); accumulator steps against the droop law 0.88 to 1.10 %
+gf_core's supply 39.6 uA (<= 60, ff_hot); the model's own gain 108.8 to 112.0 uV/e (90 to 150);
+gf_seq's registers unknown after reset 0 (reset test); accumulator steps against the droop law 0.88 to 1.10 %
 (own bar 1 %, a listed miss at ss_hot and ff_hot, three attempts in the design notes). The drawn
 cells alone: gf_core's charge gain 1.75 to 1.78 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's
 convergence 0.15 % (<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors
-(KLayout deck and Magic) and an LVS match. All four planted faults were caught: Ccl drawn with one
-unit of four (gain 54.6 to 56.6 uV/e), the start-up injector's switch tied off (start-up 20 to 23
-us), a Cs unit count that the layout does not share and the summing-node pair crossed at gf_core's
-assembly (both by LVS).
+(KLayout deck and Magic) and an LVS match. Every planted fault was caught: Ccl drawn with one
+unit of four, by the transistor frame's gain row and by the model's gain row (the model's block
+runs see the patched pixel); the start-up injector's switch tied off (start-up 20 to 23 us); a Cs
+unit count that the layout does not share and the summing-node pair crossed at gf_core's assembly
+(both by LVS); in gf_seq, S2 rising on the edge where S1 falls (the self-checking bench) and one
+flip-flop left out of reset (the reset test).
 
 Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
 (`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and
@@ -100,16 +107,16 @@ ngspice's transient is noiseless and it has no periodic noise analysis.
   follow every 339 ticks (21.19 us). After PD falls READY rises within 5.0 us (on the 79th clock
   edge, synchroniser included); a START pulsed for one clock then starts a frame. The output is
   valid while VALID is high (16 ticks, 4 ticks after FHLD rises).
-- An event is weighted fully only inside the hit slot (ticks 178 to 193 of the frame). Charge that
-  arrives during the after-samples gets a partial weight (it misses the samples taken before it);
-  charge that arrives during the before-samples is counted by the later before-samples with the
-  opposite sign, so its weight is smaller and can be negative. These weights follow from the
-  frame; they were not simulated.
+- An event is weighted fully only inside the hit slot and the ticks around it that no sample
+  sees (ticks 169 to 197 within 1 %); elsewhere it gets a partial weight, from -0.43 just after the
+  clamp opens to 0 after the last sample: the datasheet's table and curve, from the model.
 
 ## Use
 
 The project needs, on the machine: ngspice 45 (with XSPICE's d_cosim and ivlng for Icarus),
-xschem, Icarus Verilog, Magic, netgen, KLayout, Tcl, the sky130A kit under `$PDK_ROOT`, and
+xschem, Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (with
+Yosys and OpenROAD), Tcl, the sky130A kit under `$PDK_ROOT`, gnuplot for the plots (Debian's
+`gnuplot-nox`, which `make` installs where it is missing), and
 **`signoff`**, the project's sign-off command. `signoff` supplies the corners, models and cells
 (extracted where drawn) to every bench, runs DRC, LVS and extraction of the drawn cells, and
 judges each figure against the specification's locked limits; **only a last line `SIGNOFF PASS`
@@ -123,8 +130,14 @@ Also: `make netlist` (xschem leaves to SPICE), `make layout` (the Magic Tcl scri
 `CORNER`, and the picture above), `make corners` (every bench at every corner), `make mc` (the
 benches that matching moves, 10 fixed-seed samples at tt: `docs/mismatch.md`), `make crossings`
 (each block's shortest bench at the supply, temperature and passive crossings:
-`docs/crossings.md`). `make model`, `make spectrum` and `make sequencer` are not built yet and
-say so.
+`docs/crossings.md`).
+
+    make model CORNER=tt       # block runs give the real-number model's parameters; prints each with its run, then model against transistors
+    make spectrum EVENTS=5000  # Mn K-alpha and K-beta through the model at CORNER: peak, FWHM and its parts, docs/spectrum.png
+    make sequencer             # gf_seq's self-checking bench, the Icarus reset test, and the OpenROAD flow with its slacks
+
+`make weights` gives an event's weight by its arrival tick (`docs/weights.png`); `make datasheet
+RUN="..."` remakes the datasheet's tables and curves from the last `make test`.
 
 What is not met yet, and every part of the specification not built yet, is listed with its
 figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
@@ -137,9 +150,13 @@ figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
 | `spice/` | the levels above, hand-written: gf_core (accumulator, OTA #1, CMFB #1), gf_channel (with gf_front, gf_out, gf_vcm) |
 | `layout/` | one Magic Tcl script a drawn cell (gf_ota, gf_cmfb, gf_acc) and `gf_core.tcl`, which draws them in one session and wires them |
 | `rtl/` | gf_seq, the frame sequencer, and its d_cosim wrapper |
+| `model/` | `gf_channel_model.sv`, the real-number model; `tb_model.sv`, gf_seq driving it; the block decks whose runs give its parameters (`pixel`, `acc`, `fa`) |
+| `tb/` | gf_seq's self-checking bench around the model, and its Icarus reset test |
+| `flow/` | gf_seq through OpenROAD-flow-scripts (sky130hd): `run.tcl`, the design's `config.mk`, SDC and per-corner timing session |
 | `bench/` | one ngspice deck a figure family; `fixture.spice`, `seq.spice`, `sensor.spice`, `timing.spice`, `bias.spice` (bench bias for the drawn cells' own configurations) |
 | `signoff/` | `channel.toml` (the whole channel, kind models), one kind-analog configuration a drawn cell, the locked `channel.limits.toml`, `pending` |
 | `sweeps/` | `crossings.toml`: the passive-against-transistor corners, kept outside `signoff/` (CI runs every configuration there) |
 | `tests/faults/` | planted design slips, each a patch that a sign-off fault entry applies to a copy |
-| `scripts/` | `run_signoff.tcl` (what `make test` calls; ends with `N passed, N failed`), `crossings.tcl`, `mismatch.tcl`, `layout_png.py` |
-| `docs/` | `review.md` (design-review findings and the runs that show them), `design-notes.md`, `crossings.md` and `mismatch.md` (generated), `gf_core.png` |
+| `tests/cases/` | inputs the project writes: the model's first parameter file (tt) and the gain run's events |
+| `scripts/` | `run_signoff.tcl` (what `make test` calls; ends with `N passed, N failed`), `model.tcl` (the model's command bench), `model_run.tcl`, `spectrum.tcl`, `weights.tcl`, `seq_bench.tcl`, `seq_reset.tcl`, `crossings.tcl`, `mismatch.tcl`, `datasheet.tcl` and `plots.tcl` with their gnuplot scripts, `layout_png.py` |
+| `docs/` | `datasheet.md`, `review.md` (design-review findings and the runs that show them), `design-notes.md`, `crossings.md` and `mismatch.md` (generated), the plots (`transfer`, `noise`, `wakeup`, `spectrum`, `weights`, `gf_core`) |

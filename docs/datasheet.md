@@ -106,7 +106,14 @@ restarts the sequencer; READY rises on the 79th clock edge after PD falls (at mo
 START pulsed for one clock 5.00 us after PD falls starts a frame. The refresh phases free-run
 meanwhile, so both CMFB loops converge before the frame's own reset.
 
-<!-- wake-up plot -->
+![bias currents after PD falls, four corners](wakeup.png)
+
+The bias start-up after PD falls (startup bench, its second case: each probe current over its
+settled value): every current is within 1 % by 1.22 us at the worst corner (ss_cold), long before
+the START at +5 us. The frame that START begins has its gain within 1 % of a settled frame's
+(wakeup bench, own row of the table below). A power-down in the middle of a frame leaves the next
+frame within 0.24 % of a settled one, since S1 empties Cs in every frame's reset. Plot by
+`scripts/plots.tcl` (`make datasheet`) from the run named under the table.
 
 ## Electrical characteristics
 
@@ -115,12 +122,73 @@ meanwhile, so both CMFB loops converge before the frame's own reset.
 
 ## Event weights outside the hit slot
 
-<!-- weights -->
+An event is weighted fully when it arrives where no sample sees it move: the hit slot and the
+ticks on either side between an S1's fall and the next S1 (ticks 169 to 197 within 1 %). Charge
+that arrives during the before-samples is subtracted by the before-samples after it and, less
+the droop, added by all eight after-samples, so its weight runs from -0.43 (just after the clamp
+opens) up to 1; charge during the after-samples misses the samples before it, so its weight falls
+to 0 by the last one. Charge in the reset slot is drained; charge in the clamp slot is stored by
+the clamp, except the part the column has not yet settled when the clamp opens (83 ns a time
+constant, at tt).
+
+| slot | ticks | weight |
+|---|---|---|
+| reset | 0 to 31 | 0 |
+| clamp | 32 to 47 | -0.23 to 0 |
+| release | 48, 49 | -0.43 |
+| before 1 | 50 to 65 | -0.43 to -0.29 |
+| before 2 | 66 to 81 | -0.29 to -0.14 |
+| before 3 | 82 to 97 | -0.14 to 0.02 |
+| before 4 | 98 to 113 | 0.02 to 0.19 |
+| before 5 | 114 to 129 | 0.19 to 0.37 |
+| before 6 | 130 to 145 | 0.37 to 0.56 |
+| before 7 | 146 to 161 | 0.57 to 0.78 |
+| before 8 | 162 to 177 | 0.78 to 1.00 |
+| hit | 178 to 193 | 1.00 |
+| after 1 | 194 to 209 | 0.90 to 1.00 |
+| after 2 | 210 to 225 | 0.80 to 0.90 |
+| after 3 | 226 to 241 | 0.69 to 0.80 |
+| after 4 | 242 to 257 | 0.57 to 0.69 |
+| after 5 | 258 to 273 | 0.44 to 0.57 |
+| after 6 | 274 to 289 | 0.30 to 0.44 |
+| after 7 | 290 to 305 | 0.16 to 0.30 |
+| after 8 | 306 to 321 | 0 to 0.16 |
+| output | 322 to 337 | 0 |
+
+![event weight by arrival tick](weights.png)
+
+Weights from the real-number model, noise off, 2000 e arriving 10 ns into each tick, over the
+weight at tick 180 (`make weights` with the tt parameters of `make model CORNER=tt`; the model's
+parameters come from block runs, below).
 
 ## Spectrum
 
-<!-- spectrum -->
+`make spectrum EVENTS=5000` runs the model on 5000 events of Mn K-alpha (5.9 keV) and K-beta
+(6.49 keV, one in eight), 3.65 eV a pair with the Fano factor 0.115, one event a frame at tick 180,
+seed 1, with the tt parameters of `make model CORNER=tt` (readout noise 16.2 e, the noise bench's
+estimate):
+
+| figure | value |
+|---|---|
+| K-alpha peak | 5899.2 eV |
+| FWHM at K-alpha | 183.2 eV (+- 2.0 statistical) |
+| its parts: Fano, readout noise, root sum of squares | 117.2, 139.3, 182.1 eV |
+| K-alpha count (window mean +- 3 sigma, 5666 to 6133 eV) | 4333 of 4341 drawn |
+| K-beta peak, count | 6488.7 eV, 657 |
+| time | 1.2 s per 1000 events |
+
+With the arrival spread over all 339 ticks of the frame (`-random_tick`), the frame weights move
+most events off the peak: 445 K-alpha events stay in its window and the FWHM is 219 eV.
+
+![Mn K spectrum through the model, tt](spectrum.png)
 
 ## Layout
 
-<!-- layout -->
+![gf_core as drawn](gf_core.png)
+
+gf_core (gf_acc, OTA #1 and CMFB #1), drawn in Magic Tcl with the kit's device generators:
+176.7 x 67.6 um (11 939 um^2), of which gf_acc 5681 um^2, gf_ota 2217 um^2 and gf_cmfb 373 um^2
+(signoff's area figures). Zero DRC errors (KLayout deck and Magic) and an LVS match, for gf_core
+and for each of its three cells alone. The pixel, the bias, the flip-around switches and their
+assembly into the channel are not drawn yet; the sequencer's place-and-route (OpenROAD, sky130hd)
+has 258 cells on a 4504 um^2 core.
