@@ -69,7 +69,10 @@ gf_seq drives the phase pins; READY and VALID go to the host.
 | clock | 16 MHz (1 tick = 62.5 ns; 1 us a sample) |
 | charge range | 0 to 3000 e per event |
 
-VDD, VRST and VCM may come up in any order; the references see only gates, switches and capacitors.
+VDD, VRST and VCM may come up in any order: the reset pfet's n-well is on VRST, and VCM enters
+through lvt nfets gated by VDD (gf_vcm), so no order forward-biases a junction; the peak current
+from a reference while they come up is in the table below. The references see only gates,
+switches and capacitors. START must be synchronous to the clock (gf_seq has no synchroniser on it).
 
 ## Frame timing
 
@@ -116,6 +119,21 @@ frame within 0.24 % of a settled one, since S1 empties Cs in every frame's reset
 `scripts/plots.tcl` (`make datasheet`) from the run named under the table.
 
 ## Electrical characteristics
+
+The channel's rows run in ngspice with every analog block on transistors and gf_seq in the loop
+(Icarus through d_cosim). "Core extracted": gf_core (gf_acc, OTA #1, CMFB #1) and OTA #2 with
+CMFB #2 run from their Magic extraction (capacitance only), the pixel, the bias and the
+flip-around switches as schematics. "Model": the real-number model with its parameters from block
+runs at the same corner. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C), ff_hot (1.98 V, 85 C).
+
+![output against charge at four corners, and the INL](transfer.png)
+
+![noise lines at four corners](noise.png)
+
+Both plots by `scripts/plots.tcl` (`make datasheet`) from the run named below: the channel bench's
+six frames of 0 to 3000 e with the residual from its fit over 100 to 3000 e, and the noise bench's
+lines.
 
 <!-- begin table -->
 <!-- end table -->
