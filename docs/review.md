@@ -35,3 +35,7 @@ build/signoff/NAME/spec/BENCH/CORNER/run.log.
 | 2nd-6 | Bottom-plate sampling as planned | gf_acc's delay measured alone (design notes 22); `acc_steps` | S1's X side opens 6.8 to 14.5 ns after its VCM side, extracted (closes within 0.8 ns). acc_steps unchanged by it (R11). |
 | 2nd-7 | Host references through a real source | every bench that runs the channel feeds VCM and VRST through 200 Ohm (`bench/fixture.spice`); the channel's own 2 pF on VCM | Gain, INL and pedestal as above (R1, R5, R6). The `switch` and loop benches hold VCM ideal: they measure DC resistance and small-signal loops. |
 | noise-Cs | The noise bench must measure the capacitors it refers to (second issue, item 2) | `noise` at tt on the schematic core of two clean clones, one with the planted `cs_unit_count` patch (Cs drawn with 2 of its 5 units) | Cs read from the circuit 261 fF, 111 fF with the patch; the Cs kT/C line 7.7 to 10.1 e, the front end 11.9 to 10.6 e, the total 16.0 to 16.8 e: every line moves with the capacitor. |
+| model | The real-number model must agree with the transistors on conversion gain within 2 %, with its parameters from block runs at the same corner (specification) | `model` bench (`scripts/model.tcl`): pixel, accumulator and flip-around block runs and the noise bench give the parameters; then the transistor `frame` deck and the model on the same charges (a dark frame, then 2000 e at tick 180) | 0.22 (ss_cold) to 0.58 % (ff_hot); the model's own gain 108.8 to 112.0 uV/e. The planted `ccl_unit_count` patch moves the model with the circuit: at tt the patched pixel's block runs give k 0.213 (from 0.068), the model 56.8 uV/e against the patched transistor frame's 56.6, and the model's gain row fails. |
+| seq-1 | The reset test must fail on a copy with one flip-flop left out of reset (issue 7) | planted `seq_reset_one_ff` (ca1 out of gf_seq's reset branch), run as a `[[fault]]` of the `seq_reset` row | `x_outputs = 40`: ca1 unknown on 20 clock edges in the rst_n run and 20 in the PD run. |
+| seq-2 | A register that only feeds an `if` or a `case` can be left out of reset and keep every output known, since Icarus takes X as false there | own row `seq_reset_state`: the reset test also reads gf_seq's own registers by name | 0 on gf_seq; with `vcnt` or `mode` left out of reset (scratch copies, not committed) 40, with every output still known; the self-checking bench caught both as well. |
+| seq-3 | A phase fault could crash the bench instead of being counted: the model stops on overlapping or unknown phases | the self-checking bench feeds the model 1 ps after gf_seq, counts the bad phase and parks the model in PD; planted `seq_s2_early` (S2 rising on the edge where S1 falls) as a `[[fault]]` of `seq_bench` | `failures = 3`: the tick table's S2, no tick with both low, S1 not falling a tick before S2, each counted 1364 times. |
