@@ -256,3 +256,9 @@ Each design failure met while building, with its cause and its fix. Newest last.
     1 ps late and holds it in PD on a bad phase, and counts it). 5000 frames of one channel took
     24 s, gf_seq alone about 4.5 s a thousand frames: the spectrum runs eight models on one
     sequencer, 3.5 s.
+35. **The flow mapped gf_seq for 62.5 ps.** The stock flow hands synthesis the SDC's period as
+    picoseconds, so ABC aimed at 62.5 ps. Fix: `ABC_CLOCK_PERIOD_IN_PS = 62500` (and area
+    mapping) in flow/gf_seq/config.mk. Also met: PD and rst_n with only a `set_max_delay` left
+    `check_setup` complaining of inputs without delay (a zero input delay now starts the 10 ns
+    bound, hold false), and the detailed router leaves its report empty at zero violations
+    (flow/run.tcl checks the count against the router's log instead).
