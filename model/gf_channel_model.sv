@@ -308,7 +308,10 @@ module gf_channel_model #(
       endcase
     end
     $fclose(fd);
-    for (k = 0; k < N_PAR; k++)
+    // noise_e only where the noise is on: a gain run's file need not carry it
+    if (!seen[15] && noise_on == 0) noise_e = 0;
+    else if (!seen[15]) $fatal(1, "gf_channel_model: %s: noise_e missing", fname);
+    for (k = 0; k < N_PAR - 1; k++)
       if (!seen[k]) $fatal(1, "gf_channel_model: %s: %s missing", fname, par_name(k));
     // physical ranges
     if (c_sens_ff <= 0 || v_sens0 <= 0 || v_sens <= 0 || c_pix_ff < 0 || cs_ff <= 0 ||

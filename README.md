@@ -83,8 +83,8 @@ gf_seq's registers unknown after reset 0 (reset test); accumulator steps against
 cells alone: gf_core's charge gain 1.75 to 1.78 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's
 convergence 0.15 % (<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors
 (KLayout deck and Magic) and an LVS match. Every planted fault was caught: Ccl drawn with one
-unit of four, by the transistor frame's gain row and by the model's gain row (the model's block
-runs see the patched pixel); the start-up injector's switch tied off (start-up 20 to 23 us); a Cs
+unit of four, by the model's gain row (its block runs see the patched pixel; 56.8 uV/e at tt
+against the patched transistor frame's 56.6); the start-up injector's switch tied off (start-up 20 to 23 us); a Cs
 unit count that the layout does not share and the summing-node pair crossed at gf_core's assembly
 (both by LVS); in gf_seq, S2 rising on the edge where S1 falls (the self-checking bench) and one
 flip-flop left out of reset (the reset test).

@@ -262,3 +262,13 @@ Each design failure met while building, with its cause and its fix. Newest last.
     `check_setup` complaining of inputs without delay (a zero input delay now starts the 10 ns
     bound, hold false), and the detailed router leaves its report empty at zero violations
     (flow/run.tcl checks the count against the router's log instead).
+36. **CI took 43 minutes with five planted faults.** signoff runs the faults after the rows, and
+    with five of them each fault's corners ran one after another (with two, in parallel): the
+    model's fault, a full model bench at 5.5 min a corner, took 22 min alone, and the Ccl fault on
+    the transistor frame's gain row 11 (CI run of f615667: 43 min wall, 189.8 CPU-min, green).
+    Fix: the model's gain row reads its own short bench (`model_gain`: the pixel, capacitor,
+    accumulator and flip-around blocks and the model, about 65 s at tt, no noise run and no
+    transistor frame), and the Ccl slip is planted once, on that row; the transistor gain row's
+    catch of it stands in the earlier CI runs (54.6 to 56.6 uV/e). The noise bench no longer
+    gives the model its Cs and Cf: a capacitor block does (model/caps.spice, the same 302.9 and
+    324.5 fF at tt).

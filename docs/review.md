@@ -13,7 +13,7 @@ build/signoff/NAME/spec/BENCH/CORNER/run.log.
 
 | id | finding | test or run | what it showed |
 |---|---|---|---|
-| R1 | Single-ended Cs into the fully differential integrator loses the sum after ~3 samples (gain ~25 uV/e) | `acc_steps` (16 samples of one fixed 20 mV X step, each against the droop law, on gf_core); the `gain` row on the `frame` bench | Cs floats across the summing nodes in S2, SGN swapping its plates. The sum does not level off: each step is within 0.88 (tt) to 1.10 % (ss_hot) of the droop law on the extracted core (own 1 % bar: a listed miss at ss_hot and ff_hot, see R11). Gain 109.2 (ss_hot) to 112.5 uV/e (tt). The planted fault `ccl_unit_count` (Ccl with 1 of its 4 units) reads 54.6 to 56.6 uV/e and fails the gain row. |
+| R1 | Single-ended Cs into the fully differential integrator loses the sum after ~3 samples (gain ~25 uV/e) | `acc_steps` (16 samples of one fixed 20 mV X step, each against the droop law, on gf_core); the `gain` row on the `frame` bench | Cs floats across the summing nodes in S2, SGN swapping its plates. The sum does not level off: each step is within 0.88 (tt) to 1.10 % (ss_hot) of the droop law on the extracted core (own 1 % bar: a listed miss at ss_hot and ff_hot, see R11). Gain 109.2 (ss_hot) to 112.5 uV/e (tt). The planted fault `ccl_unit_count` (Ccl with 1 of its 4 units) read 54.6 to 56.6 uV/e on this row in the CI run of 309d9a6; its `[[fault]]` entry now runs the model's gain row, which the same slip moves (row `model` below; design notes 36). |
 | R2 | Stability measured only in the transfer state; hold (Cf only), ARST and FA track are worse | `loop_acc` (transfer, hold, hold into the flip-around's Ch, reset; DM and CM; each in both CMFB #1 refresh states) and `loop_out` (track, hold into 1 pF; both CMFB #2 states), Tian's injection with the DC point kept | Every configuration is printed. Worst DM over the accumulate phase 83.5 deg (hold, ss_cold), CM 89.4 deg, reset 76.0 deg (ss_cold); loop_out DM 79.2 deg, CM 89.6 deg (ss_cold). Extracted core, real transmission gates (R8). |
 | R3 | Bias start-up fights power-down; floating VCMFB nodes draw unknown current | `pd` (whole channel, PD held, current from a transient) and `startup` (supply ramp from zero, and PD release) | Power-down current 0.45 uA at ff_hot (bar 2 uA); start-up 0.60 to 1.22 us (worst ss_cold, PD release). The planted fault `startup_injector_off` reads 20.0 to 22.9 us and fails the start-up row. |
 | R4 | Mid-rail switches do not conduct at ss_cold | `switch` (Ron of the pixel's, the flip-around's and the CMFB's switches over VCM +- 0.3 V; leakage and a frame's drift) and `switch_acc` (gf_acc's own); `gain` and `inl` rows at ss_cold | At ss, 1.62 V, -40 C: worst Ron 19.7 kOhm (CMFB refresh switch; bar 20), Cs path 16.5 (extracted), Ch path 16.3, clamp 7.2 (bar 10). Worst drift over a frame 0.33 mV (summing node, hot corners; bar 1 mV). At ss_cold: gain 111.5 uV/e, INL 0.015 %. |
