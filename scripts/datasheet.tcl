@@ -158,7 +158,7 @@ set from {
     r_on "accumulator block: (1 - k) times X's step over COL's"
     k_droop "accumulator block: X's decay over 16 samples"
     tau_col_ns "pixel block: X to 63 % of its step, S1 on"
-    cs_ff "noise bench: Cs from the cells" cf_ff "noise bench: Cf from the cells"
+    cs_ff "capacitor block: Cs at 401 kHz" cf_ff "capacitor block: Cf at 401 kHz"
     settle_s2 "accumulator block: step gain over 2 Cs / Cf"
     a_fa "flip-around block: output over a 0.2 V input step"
     ped_acc_mv "accumulator block: dark sum after 16 transfers"
