@@ -43,12 +43,13 @@ gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the G
 ## Results
 
 Figures from `signoff run`, whole, on every configuration in `signoff/`, in the CI run on a clean
-clone of commit 309d9a6 (`.ci/run`: "5 passed, 0 failed", 24 min wall and 148.0 CPU-min on 8
+clone of commit aace156 (`.ci/run`: "5 passed, 0 failed", 22 min wall and 158.3 CPU-min on 8
 cores; the channel SIGNOFF OPEN, everything that fails on the pending list; gf_core, gf_acc, gf_ota
 and gf_cmfb SIGNOFF PASS). The accumulator core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2
 run **extracted** from their Magic layouts (capacitance only); the pixel, the bias and the
-flip-around switches run as schematics. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+flip-around switches run as schematics; gf_seq runs in Icarus inside every channel bench. Corners:
+tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C). The
+[datasheet](docs/datasheet.md) has every row with its least, typical and greatest value.
 
 | figure | limit | worst (corner); range | status |
 |---|---|---|---|
@@ -83,8 +84,7 @@ gf_seq's registers unknown after reset 0 (reset test); accumulator steps against
 cells alone: gf_core's charge gain 1.75 to 1.78 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's
 convergence 0.15 % (<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors
 (KLayout deck and Magic) and an LVS match. Every planted fault was caught: Ccl drawn with one
-unit of four, by the model's gain row (its block runs see the patched pixel; 56.8 uV/e at tt
-against the patched transistor frame's 56.6); the start-up injector's switch tied off (start-up 20 to 23 us); a Cs
+unit of four, by the model's gain row (its block runs see the patched pixel: 54.2 to 56.8 uV/e); the start-up injector's switch tied off (start-up 20 to 23 us); a Cs
 unit count that the layout does not share and the summing-node pair crossed at gf_core's assembly
 (both by LVS); in gf_seq, S2 rising on the edge where S1 falls (the self-checking bench) and one
 flip-flop left out of reset (the reset test).

@@ -245,7 +245,7 @@ Each design failure met while building, with its cause and its fix. Newest last.
     (S1 on against S1 off, 0.0700 at tt) the model read 1.4 % under the transistor frame; the
     droop that X shows over the 16 real samples is 0.0678, since Cs is not quite empty at each S1
     (notes 28, 29). The model takes k from X's decay in the accumulator block and
-    r_on = (1 - k) r_off from the same run: 0.46 % at tt.
+    r_on = (1 - k) r_off from the same run: 0.45 % at tt (CI run of aace156).
 34. **Icarus traps met by the model and the sequencer's benches.** `$isunknown` of a
     concatenation returns 1 for known bits (test the reduction XOR against X instead); a
     declaration initialiser (`logic pd = 1'b1`) makes no event at time 0, so gf_seq's
