@@ -14,7 +14,7 @@ Vpd pd 0 0
 .include bench/bias.spice
 
 * device under test
-Xcore vdd 0 x vcm accp accn s1 s2 sgn arst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core
+Xcore vdd 0 x vcm accp accn s1 s2 sgn arst prst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core
 
 * X: Ccl from the bench source xs (top plate on X), and the bench's clamp switch to VCM
 XCcl0 x xs sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
@@ -29,9 +29,12 @@ Vclamp clamp 0 pwl(0 1 3.0u 1 3.001u 0)
 * phases (1 ns edges)
 Varst arst 0 pwl(0 {vdd} 3.0625u {vdd} 3.0635u 0)
 Vsgn sgn 0 pwl(0 0 11.25u 0 11.251u {vdd})
-* S1: ticks 0-6 of each sample (437.5 ns high), S2: ticks 8-14; before-samples from 3.125 us
-Vs1a s1a 0 pulse(0 {vdd} 3.125u 1n 1n 436.5n 1u 8)
-Vs1b s1b 0 pulse(0 {vdd} 12.125u 1n 1n 436.5n 1u 8)
+* PRST: tick 0 of each sample, S1: ticks 2-6, S2: ticks 8-14; before-samples from 3.125 us
+Vpra pra 0 pulse(0 {vdd} 3.125u 1n 1n 61.5n 1u 8)
+Vprb prb 0 pulse(0 {vdd} 12.125u 1n 1n 61.5n 1u 8)
+Bprst prst 0 V = V(pra) + V(prb)
+Vs1a s1a 0 pulse(0 {vdd} 3.25u 1n 1n 311.5n 1u 8)
+Vs1b s1b 0 pulse(0 {vdd} 12.25u 1n 1n 311.5n 1u 8)
 Vs2a s2a 0 pulse(0 {vdd} 3.625u 1n 1n 436.5n 1u 8)
 Vs2b s2b 0 pulse(0 {vdd} 12.625u 1n 1n 436.5n 1u 8)
 Bs1 s1 0 V = V(s1a) + V(s1b)

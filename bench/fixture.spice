@@ -14,7 +14,7 @@ rvrst vrst_h vrst 200
 vhv hv 0 19.3
 
 * the channel: every analog block on transistors
-xch vdd 0 sn vrst vcm pd rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld outp outn gf_channel
+xch vdd 0 sn vrst vcm pd rstb clamp arst prst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld outp outn gf_channel
 * ADC sampling loads (1 pF each, the specification's)
 cadcp outp 0 1p
 cadcn outn 0 1p

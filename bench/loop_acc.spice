@@ -11,7 +11,7 @@ gayfeather-cms loop_acc: OTA #1's loop gain on gf_core, phases held static, ever
 * voltage source XV; the deck's ammeter joins XV to the B side L)
 .subckt cl1 VDD VDDC VSS VCM CVD CVC CID CIC S1 S2 ARST CA1 CA2 FTRK FHLD OAP OAN XVP XVN LP LN
 xb VDD VSS VSS vbn vbp vcn vcp gf_bias
-xcore VDDC VSS VCM VCM accp accn S1 S2 VSS ARST CA1 CA2 VSS vbn vbp vcn vcp OAP OAN LP LN i1p i1n cf1
+xcore VDDC VSS VCM VCM accp accn S1 S2 VSS ARST VSS CA1 CA2 VSS vbn vbp vcn vcp OAP OAN LP LN i1p i1n cf1
 + gf_core
 xout VDD VSS accp accn outp outn FTRK FHLD VCM VSS VDD VSS vbn vbp vcn vcp outp outn i2p i2n cf2
 + gf_out

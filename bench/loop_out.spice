@@ -7,7 +7,7 @@ gayfeather-cms loop_out: OTA #2's loop gain on gf_out, phases held static, track
 
 .subckt cl2 VDD VSS VCM CVD CVC CID CIC FTRK FHLD CB1 CB2 OAP OAN XVP XVN LP LN
 xb VDD VSS VSS vbn vbp vcn vcp gf_bias
-xcore VDD VSS VCM VCM accp accn VDD VSS VSS VSS VDD VSS VSS vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1
+xcore VDD VSS VCM VCM accp accn VDD VSS VSS VSS VSS VDD VSS VSS vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1
 + gf_core
 xout VDD VSS accp accn LP LN FTRK FHLD VCM VSS CB1 CB2 vbn vbp vcn vcp OAP OAN i2p i2n cf2
 + gf_out

@@ -26,14 +26,14 @@ xbiasa vdd 0 0 vbna vbpa vcna vcpa gf_bias
 rvcma vcm vcm_pa 200
 xvcma vdd 0 vcm_pa vcma gf_vcm
 xfronta vdd 0 sna vrst on cola vbna xa 0 vcma gf_front
-xcorea vdd 0 xa vcma accpa accna on 0 0 on on 0 0 vbna vbpa vcna vcpa o1pa o1na o1pa o1na i1pa i1na cf1a
+xcorea vdd 0 xa vcma accpa accna on 0 0 on 0 on 0 0 vbna vbpa vcna vcpa o1pa o1na o1pa o1na i1pa i1na cf1a
 + gf_core
 xsensa hv sna q0 gf_sensor
 iin 0 sna dc 0 ac 1
 
 * ---- B: transfer: S2 on, SGN = 0, ARST off; X only a source ----
 xbiasb vdd 0 0 vbnb vbpb vcnb vcpb gf_bias
-xcoreb vdd 0 xb vcm accpb accnb 0 on 0 0 on 0 0 vbnb vbpb vcnb vcpb o1pb o1nb o1pb o1nb i1pb i1nb cf1b
+xcoreb vdd 0 xb vcm accpb accnb 0 on 0 0 0 on 0 0 vbnb vbpb vcnb vcpb o1pb o1nb o1pb o1nb i1pb i1nb cf1b
 + gf_core
 vxb xb 0 {vdd/2}
 vdumb dmb 0 dc 0 ac 0
@@ -41,7 +41,7 @@ rdumb dmb 0 1k
 
 * ---- D: OTA #1 in hold while the flip-around tracks (S1 on keeps the Cs plates defined) ----
 xbiasd vdd 0 0 vbnd vbpd vcnd vcpd gf_bias
-xcored vdd 0 vcm vcm accpd accnd on 0 0 0 on 0 0 vbnd vbpd vcnd vcpd o1pd o1nd o1pd o1nd i1pd i1nd cf1d
+xcored vdd 0 vcm vcm accpd accnd on 0 0 0 0 on 0 0 vbnd vbpd vcnd vcpd o1pd o1nd o1pd o1nd i1pd i1nd cf1d
 + gf_core
 xoutd vdd 0 accpd accnd outpd outnd on 0 vcm 0 on 0 vbnd vbpd vcnd vcpd outpd outnd i2pd i2nd cf2d
 + gf_out
@@ -61,10 +61,10 @@ rdumc dmc 0 1k
 * Cf (S2 on, I1P driven, ACCP read at L1N through the chopper); M2: Ch (flip-around tracking) ----
 xbiasm vdd 0 0 vbnm vbpm vcnm vcpm gf_bias
 xfrontm0 vdd 0 snm0 vrst on colm0 vbnm xm0 0 vcm gf_front
-xcorem0 vdd 0 xm0 vcm accpm0 accnm0 0 on 0 0 on 0 0 vbnm vbpm vcnm vcpm o1pm0 o1nm0 l1pm0 l1nm0 i1pm0 i1nm0 cf1m0
+xcorem0 vdd 0 xm0 vcm accpm0 accnm0 0 on 0 0 0 on 0 0 vbnm vbpm vcnm vcpm o1pm0 o1nm0 l1pm0 l1nm0 i1pm0 i1nm0 cf1m0
 + gf_core
 xfrontm1 vdd 0 snm1 vrst on colm1 vbnm xm1 0 vcm gf_front
-xcorem1 vdd 0 xm1 vcm accpm1 accnm1 on 0 0 on on 0 0 vbnm vbpm vcnm vcpm o1pm1 o1nm1 o1pm1 o1nm1 i1pm1 i1nm1 cf1m1
+xcorem1 vdd 0 xm1 vcm accpm1 accnm1 on 0 0 on 0 on 0 0 vbnm vbpm vcnm vcpm o1pm1 o1nm1 o1pm1 o1nm1 i1pm1 i1nm1 cf1m1
 + gf_core
 vxm0 xm0 0 dc {vdd/2} ac 1
 vxm1 xm1 0 dc {vdd/2} ac 1
@@ -133,6 +133,8 @@ op
 ac lin 3 1k 401k
 let w = 2*pi*frequency[1]
 let gxac = mag(v(xa)[1])*w*1.602176634e-19
+* SN's capacitance, sensor included, as the noise sees it (the follower's gate bootstrapped)
+let csn = 1/(w*mag(v(sna)[1]))
 * capacitances at 401 kHz
 let cx1 = imag(-i(vxm1)[2])/(2*pi*frequency[2])
 let cx0 = imag(-i(vxm0)[2])/(2*pi*frequency[2])
@@ -141,6 +143,7 @@ let chm = abs(imag(i(vipm)[2]) + imag(i(vinm)[2]))/(2*pi*frequency[2])
 setplot const
 let tk = op1.tk
 let gxac = ac1.gxac
+let csn = ac1.csn
 let kb = 1.380649e-23
 let q = 1.602176634e-19
 let cs = ac1.cx1 - ac1.cx0
@@ -247,19 +250,39 @@ let ktcs_e = sqrt(16*kb*tk/cs)/(gx*wsum)
 let arst_e = sqrt(2*kb*tk/cf)/(gx*wsum*g2)
 let fa_e = sqrt(2*kb*tk/ch)/(gx*wsum*g2)
 let clamp_e = sqrt(kb*tk/cxt)*(1-(1-k)^8)/gx
+* PRST's kT/Cs: plate A brings k sqrt(kT/Cs) onto X at each S1, and every later sample carries it
+let pr2 = 0
+let i = 1
+while i <= 16
+  let a = 0
+  let j = i
+  while j <= 16
+    let sj = -1
+    if j > 8
+      let sj = 1
+    end
+    let a = a + sj*(1-k)^(j-i)
+    let j = j + 1
+  end
+  let pr2 = pr2 + a^2
+  let i = i + 1
+end
+let prst_e = k*sqrt(kb*tk/cs)*sqrt(pr2)/(gx*wsum)
 
-let noise_e = sqrt(front_e^2 + ota1_e^2 + ota1_fa_e^2 + ota2_e^2 + ktcs_e^2 + arst_e^2 + fa_e^2 + clamp_e^2)
+let noise_e = sqrt(front_e^2 + ota1_e^2 + ota1_fa_e^2 + ota2_e^2 + ktcs_e^2 + arst_e^2 + fa_e^2 + clamp_e^2 + prst_e^2)
 let gxu = gx*1e6
 let gain_check_pct = abs(gx/gxac - 1)*100
 let cs_ff = cs*1e15
 let cf_ff = cf*1e15
 let ch_ff = ch*1e15
 let cx_pf = cxt*1e12
+let c_sn_ff = csn*1e15
 echo "noise: ESTIMATE from .noise on each phase plus kT/C (ngspice has no periodic noise analysis)"
 echo "cs_ff = $&cs_ff"
 echo "cf_ff = $&cf_ff"
 echo "ch_ff = $&ch_ff"
 echo "cx_total_pf = $&cx_pf"
+echo "c_sn_ff = $&c_sn_ff"
 echo "k_droop = $&k"
 echo "gain_x_uv_e = $&gxu"
 echo "gain_check_pct = $&gain_check_pct"
@@ -272,6 +295,7 @@ echo "ktc_cs_e = $&ktcs_e"
 echo "ktc_arst_e = $&arst_e"
 echo "ktc_fa_e = $&fa_e"
 echo "clamp_residue_e = $&clamp_e"
+echo "ktc_prst_e = $&prst_e"
 echo "noise_e = $&noise_e"
 .endc
 .end

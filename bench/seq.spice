@@ -13,7 +13,7 @@ epd pd 0 pd_a 0 1
 aseqin [clk_a rstn_a pd_a start_a] [clk_d rstn_d pd_d start_d] adc_seq
 * vector order: the first node of a bracketed list is the vector's most significant bit
 aseq [clk_d rstn_d pd_d start_d]
-+ [rstb_d clamp_d arst_d s1_d s2_d sgn_d ca1_d ca2_d cb1_d cb2_d ftrk_d fhld_d ready_d valid_d]
++ [rstb_d clamp_d arst_d prst_d s1_d s2_d sgn_d ca1_d ca2_d cb1_d cb2_d ftrk_d fhld_d ready_d valid_d]
 + gf_seq_model
-aseqout [rstb_d clamp_d arst_d s1_d s2_d sgn_d ca1_d ca2_d cb1_d cb2_d ftrk_d fhld_d ready_d valid_d]
-+ [rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld ready valid] dac_seq
+aseqout [rstb_d clamp_d arst_d prst_d s1_d s2_d sgn_d ca1_d ca2_d cb1_d cb2_d ftrk_d fhld_d ready_d valid_d]
++ [rstb clamp arst prst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld ready valid] dac_seq

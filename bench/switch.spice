@@ -49,7 +49,7 @@ Vc_on c_outn nv 0
 Xlp vdd 0 lp_sn vrst on lp_col off lx off vcm gf_pixel
 Vlp_col lp_col 0 0.6
 Vlp_sn lp_sn 0 1.34
-Xlx vdd 0 lx vcm lx_accp lx_accn vcm vcm vcm vcm off on off off gf_acc
+Xlx vdd 0 lx vcm lx_accp lx_accn vcm vcm vcm vcm off on off off off gf_acc
 Vlx nv lx 0
 * SN: the pixel above, reset pfet off, SN at VRST + 40 mV
 * CH: hold, outputs at V, ACC inputs at VCM, OTA #2 inputs (Ch plates) at VCM

@@ -5,7 +5,8 @@ gayfeather-cms wakeup: power-up in either order, wake-up, a power-down mid-frame
 * 3 2000 e, 4 2000 e cut by PD at its tick 250 for 2 us; 5 2000 e by a START pulse at + 5.00 us;
 * 10 us of idle with 2 nA drawn from CMFB #2's node; 6 2000 e
 * gain_err_pct: wake frames (5 - 1) against settled (3 - 2); cut_err_pct: 5 against 3, both
-* against 2, pedestal included; idle_gain_err_pct: 6 against 3
+* against 2, pedestal included; idle_gain_err_pct: 6 against 3; wake_out_mv: the largest
+* |OUTP - OUTN| from each PD release to the next FTRK
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 .param tick = 62.5n
@@ -27,7 +28,7 @@ vrst vrst_h 0 pwl(0 0 6u 0 10u 1.3 11u 1.3 15u 0 16u 0 20u 1.3)
 rvrst vrst_h vrst 200
 vhv hv 0 19.3
 
-xch vdd 0 sn vrst vcm pd rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld outp outn gf_channel
+xch vdd 0 sn vrst vcm pd rstb clamp arst prst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld outp outn gf_channel
 cadcp outp 0 1p
 cadcn outn 0 1p
 
@@ -47,10 +48,11 @@ ileak xch.cf2 0 pwl(0 0 {t5+352*tick} 0 {t5+352*tick+1n} 2n)
 vtk t1m 0 {t1}
 vt5 t5m 0 {t5}
 vt6 t6m 0 {t6}
+vtc tcm 0 {tcut+2u}
 .include bench/seq.spice
 
 .tran 2n {t6 + 352*tick}
-.save v(outp) v(outn) v(valid) v(sgn) v(vcm) i(vcm) i(vrst) v(t1m) v(t5m) v(t6m)
+.save v(outp) v(outn) v(valid) v(sgn) v(ftrk) v(vcm) i(vcm) i(vrst) v(t1m) v(t5m) v(t6m) v(tcm)
 .control
 run
 * reference currents while the supplies move
@@ -93,6 +95,12 @@ let idle_gain_err_pct = abs(vd[4] - vd[2])/(vd[2] - vd[1])*100
 let idle_cm_mv = abs(vcm6)*1e3
 let ped_wake_mv = vd[0]*1e3
 let ped_settled_mv = vd[1]*1e3
+* outputs held from PD release: FTRK rises 1 to 3 in frames 1 to 3, 4 in frame 5
+let tr2 = v(tcm)[0]
+meas tran tft1 when v(ftrk)=0.8 rise=1
+meas tran tft4 when v(ftrk)=0.8 rise=4
+let held = ((time gt 27e-6) * (time lt tft1) + (time gt tr2) * (time lt tft4)) gt 0
+let wake_out_mv = vecmax(abs(vdo) * held)*1e3
 echo "i_vcm_peak_ua = $&i_vcm_peak_ua"
 echo "i_vrst_peak_ua = $&i_vrst_peak_ua"
 echo "i_ref_peak_ua = $&i_ref_peak_ua"
@@ -104,6 +112,7 @@ echo "idle_gain_err_pct = $&idle_gain_err_pct"
 echo "idle_cm_mv = $&idle_cm_mv"
 echo "ped_wake_mv = $&ped_wake_mv"
 echo "ped_settled_mv = $&ped_settled_mv"
+echo "wake_out_mv = $&wake_out_mv"
 echo "start_taken = $&start_taken"
 echo "hit_in_slot = $&hit_in_slot"
 .endc

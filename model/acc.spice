@@ -13,7 +13,7 @@ xbias vdd 0 pd vbn vbp vcn vcp gf_bias
 
 xfront vdd 0 sn vrst rstb col vbn x clamp vcm gf_front
 xsens hv sn q gf_sensor
-xcore vdd 0 x vcm accp accn s1 s2 sgn arst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core
+xcore vdd 0 x vcm accp accn s1 s2 sgn arst prst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core
 
 * reset to 1 us, clamp to 3 us; the charge at 3.1 us, a microsecond before the first sample,
 * since the column's band limit settles in about 80 ns a time constant
@@ -22,9 +22,13 @@ vclamp clamp 0 pwl(0 {vdd} 3.0u {vdd} 3.001u 0)
 vq q 0 pwl(0 0 3.1u 0 3.101u {qe/1000})
 varst arst 0 pwl(0 {vdd} 3.0625u {vdd} 3.0635u 0)
 vsgn sgn 0 pwl(0 0 12.25u 0 12.251u {vdd})
-* S1 ticks 0-6 of each sample, S2 ticks 8-14; before-samples from 4.125 us, after from 13.125 us
-vs1a s1a 0 pulse(0 {vdd} 4.125u 1n 1n 436.5n 1u 8)
-vs1b s1b 0 pulse(0 {vdd} 13.125u 1n 1n 436.5n 1u 8)
+* PRST tick 0 of each sample, S1 ticks 2-6, S2 ticks 8-14; before-samples from 4.125 us, after
+* from 13.125 us
+vpra pra 0 pulse(0 {vdd} 4.125u 1n 1n 61.5n 1u 8)
+vprb prb 0 pulse(0 {vdd} 13.125u 1n 1n 61.5n 1u 8)
+bprst prst 0 v = v(pra) + v(prb)
+vs1a s1a 0 pulse(0 {vdd} 4.25u 1n 1n 311.5n 1u 8)
+vs1b s1b 0 pulse(0 {vdd} 13.25u 1n 1n 311.5n 1u 8)
 vs2a s2a 0 pulse(0 {vdd} 4.625u 1n 1n 436.5n 1u 8)
 vs2b s2b 0 pulse(0 {vdd} 13.625u 1n 1n 436.5n 1u 8)
 * S1 also in the reset, 1 to 2 us, as the frame empties Cs against the clamped X

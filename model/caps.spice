@@ -10,9 +10,9 @@ xbias vdd 0 0 vbn vbp vcn vcp gf_bias
 * a: S1 off, S2 and ARST on, I1P driven: X's own capacitance, and Cf read at L1N through the chopper
 * b: S1 on: X's capacitance with Cs, whose difference from a is Cs
 xfra vdd 0 sna vrst on cola vbn xa 0 vcm gf_front
-xcora vdd 0 xa vcm accpa accna 0 on 0 0 on 0 0 vbn vbp vcn vcp o1pa o1na l1pa l1na i1pa i1na cf1a gf_core
+xcora vdd 0 xa vcm accpa accna 0 on 0 0 0 on 0 0 vbn vbp vcn vcp o1pa o1na l1pa l1na i1pa i1na cf1a gf_core
 xfrb vdd 0 snb vrst on colb vbn xb 0 vcm gf_front
-xcorb vdd 0 xb vcm accpb accnb on 0 0 on on 0 0 vbn vbp vcn vcp o1pb o1nb o1pb o1nb i1pb i1nb cf1b gf_core
+xcorb vdd 0 xb vcm accpb accnb on 0 0 on 0 on 0 0 vbn vbp vcn vcp o1pb o1nb o1pb o1nb i1pb i1nb cf1b gf_core
 vxa xa 0 dc {vdd/2} ac 1
 vxb xb 0 dc {vdd/2} ac 1
 ccola cola 0 1u

@@ -10,6 +10,7 @@ module gf_seq (
   output logic      rstb,    // pixel reset, active low
   output logic      clamp,
   output logic      arst,
+  output logic      prst,    // plate reset: Cs to VCM before S1
   output logic      s1,
   output logic      s2,
   output logic      sgn,
@@ -118,6 +119,7 @@ module gf_seq (
       rstb     <= 1'b0;
       clamp    <= 1'b1;
       arst     <= 1'b1;
+      prst     <= 1'b0;
       s1       <= 1'b0;
       s2       <= 1'b0;
       sgn      <= 1'b0;
@@ -126,7 +128,7 @@ module gf_seq (
       cb1      <= 1'b0;
       cb2      <= 1'b0;
       ftrk     <= 1'b0;
-      fhld     <= 1'b0;
+      fhld     <= 1'b1;   // flip-around parked in hold: OTA #2 never runs open loop
       ready    <= 1'b0;
       valid    <= 1'b0;
     end else begin
@@ -139,7 +141,9 @@ module gf_seq (
       rstb     <= in_frame && (t_n >= 9'(T_CLAMP));
       clamp    <= !in_frame || (t_n < 9'(T_REL));
       arst     <= !in_frame || (t_n < 9'(T_AREL));
-      s1       <= (samp && (j <= 4'd6)) || (in_frame && (t_n < 9'(T_CLAMP)));
+      // tick 0 of a sample resets Cs's plates to VCM, tick 1 is the gap, S1 holds ticks 2-6
+      prst     <= samp && (j == 4'd0);
+      s1       <= (samp && (j >= 4'd2) && (j <= 4'd6)) || (in_frame && (t_n < 9'(T_CLAMP)));
       s2       <= samp && (j >= 4'd8) && (j <= 4'd14);
       sgn      <= in_frame && (t_n >= 9'(T_HIT));
       ca1      <= (ca_free && rph == 2'd0) || (samp && j == 4'd1);

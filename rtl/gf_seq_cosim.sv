@@ -5,26 +5,26 @@
 // bit (tried on this machine), so an instance lists its nodes in the order written below:
 //   din  [3:0]  = {clk, rst_n, pd, start}
 //                 d_cosim input list:  [clk rst_n pd start]
-//   dout [13:0] = {rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid}
-//                 d_cosim output list: [rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld ready valid]
+//   dout [14:0] = {rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid}
+//                 d_cosim output list: [rstb clamp arst prst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld ready valid]
 `timescale 1ns/1ps
 `default_nettype none
 
 module gf_seq_cosim (
   input  wire logic [3:0]  din,
-  output wire logic [13:0] dout
+  output wire logic [14:0] dout
 );
-  logic rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
+  logic rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
 
   gf_seq u_seq (
     .clk   (din[3]),
     .rst_n (din[2]),
     .pd    (din[1]),
     .start (din[0]),
-    .rstb, .clamp, .arst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready, .valid
+    .rstb, .clamp, .arst, .prst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready, .valid
   );
 
-  assign dout = {rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid};
+  assign dout = {rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid};
 endmodule
 
 `default_nettype wire

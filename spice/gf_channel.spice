@@ -39,13 +39,13 @@ xcd0 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 xcd1 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 m=1
 .ends gf_vcm
 
-.subckt gf_channel VDD VSS SN VRST VCM PD RSTB CLAMP ARST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD
+.subckt gf_channel VDD VSS SN VRST VCM PD RSTB CLAMP ARST PRST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD
 + OUTP OUTN
 * bias: beta multiplier with start-up; PD clamps every bias node
 xbias VDD VSS PD vbn vbp vcn vcp gf_bias
 xfront VDD VSS SN VRST RSTB col vbn x CLAMP vcmi gf_front
 * accumulator core: gf_acc + OTA #1 + CMFB #1
-xcore VDD VSS x vcmi accp accn S1 S2 SGN ARST CA1 CA2 PD vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1
+xcore VDD VSS x vcmi accp accn S1 S2 SGN ARST PRST CA1 CA2 PD vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1
 + gf_core
 xout VDD VSS accp accn OUTP OUTN FTRK FHLD vcmi PD CB1 CB2 vbn vbp vcn vcp OUTP OUTN i2p i2n cf2
 + gf_out

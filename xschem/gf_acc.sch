@@ -434,3 +434,48 @@ C {devices/lab_pin.sym} 620 3030 0 1 {name=l325 sig_type=std_logic lab=s1dx}
 C {devices/lab_pin.sym} 580 3000 0 0 {name=l326 sig_type=std_logic lab=s1bx}
 C {devices/lab_pin.sym} 620 2970 0 1 {name=l327 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 3000 0 1 {name=l328 sig_type=std_logic lab=VDD}
+C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=PRST}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3300 0 0 {name=MDPRAn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3270 0 1 {name=l401 sig_type=std_logic lab=prb}
+C {devices/lab_pin.sym} 280 3300 0 0 {name=l402 sig_type=std_logic lab=PRST}
+C {devices/lab_pin.sym} 320 3330 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 3300 0 1 {name=l404 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3300 0 0 {name=MDPRAp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3330 0 1 {name=l405 sig_type=std_logic lab=prb}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=l406 sig_type=std_logic lab=PRST}
+C {devices/lab_pin.sym} 620 3270 0 1 {name=l407 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 3300 0 1 {name=l408 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3300 0 0 {name=MDPRBn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3270 0 1 {name=l409 sig_type=std_logic lab=prd}
+C {devices/lab_pin.sym} 880 3300 0 0 {name=l410 sig_type=std_logic lab=prb}
+C {devices/lab_pin.sym} 920 3330 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 3300 0 1 {name=l412 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3300 0 0 {name=MDPRBp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3330 0 1 {name=l413 sig_type=std_logic lab=prd}
+C {devices/lab_pin.sym} 1180 3300 0 0 {name=l414 sig_type=std_logic lab=prb}
+C {devices/lab_pin.sym} 1220 3270 0 1 {name=l415 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 3300 0 1 {name=l416 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3300 0 0 {name=MPRAn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3270 0 1 {name=l417 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1480 3300 0 0 {name=l418 sig_type=std_logic lab=prd}
+C {devices/lab_pin.sym} 1520 3330 0 1 {name=l419 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1520 3300 0 1 {name=l420 sig_type=std_logic lab=VSS}
+T {MPRAn: plate reset TGs, sized as S2's: the
+channel charges about cancel, so plate A meets X at
+VCM each S1; 5 Ron (Cs + Cp) is a few ns, the PRST
+tick 62.5 ns} 1440 3370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 3300 0 0 {name=MPRAp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3330 0 1 {name=l421 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l422 sig_type=std_logic lab=prb}
+C {devices/lab_pin.sym} 1820 3270 0 1 {name=l423 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1820 3300 0 1 {name=l424 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3300 0 0 {name=MPRBn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3270 0 1 {name=l425 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2080 3300 0 0 {name=l426 sig_type=std_logic lab=prd}
+C {devices/lab_pin.sym} 2120 3330 0 1 {name=l427 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 2120 3300 0 1 {name=l428 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=MPRBp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l429 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l430 sig_type=std_logic lab=prb}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l431 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l432 sig_type=std_logic lab=VDD}

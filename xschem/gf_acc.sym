@@ -12,7 +12,7 @@ L 4 -100 -20 -100 220 {}
 L 4 100 -20 100 220 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 105 -40 0 0 0.2 0.2 {}
-T {Cs, Cf, S1 S2 SGN ARST, chopper} -95 225 0 0 0.12 0.12 {}
+T {Cs, Cf, S1 S2 SGN ARST PRST, chopper} -95 225 0 0 0.12 0.12 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -55,3 +55,6 @@ T {SGN} -95 154 0 0 0.2 0.2 {}
 L 4 -120 180 -100 180 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=ARST dir=in}
 T {ARST} -95 174 0 0 0.2 0.2 {}
+L 4 -120 200 -100 200 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=PRST dir=in}
+T {PRST} -95 194 0 0 0.2 0.2 {}

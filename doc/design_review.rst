@@ -1,0 +1,191 @@
+Design review
+=============
+
+Faults found by reading the plan (rounds one to three, R1 to R18), by the second round's runs of
+the landed circuit (2nd-1 to 2nd-7), and while building (own findings). Each row gives the
+failing case as found, its severity, the fix or why there is none, and the run that covers it.
+Severity: *high* would miss a row of the specification at some corner, *medium* would miss one
+of the project's own rows or hide a fault from a test, *low* costs margin only.
+Figures come from the CI run named at the end unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Cs single-ended into a fully differential integrator: half of each sample is common
+       mode, the sum levels off after about 3 samples, gain about 25 uV/e
+     - high
+     - Cs floats across the summing nodes in S2, SGN swaps its plates; Cf 300 fF a side
+     - ``acc_steps`` (16 steps against the droop law), ``gain`` row
+   * - R2
+     - Stability shown only in transfer; hold with Cf alone, ARST and the flip-around's track
+       are worse (30 to 50 deg expected in hold)
+     - high
+     - ``loop_acc`` breaks transfer, hold, hold into Ch and reset; ``loop_out`` track and hold
+     - ``pm_acc``, ``pm_acc_cm``, ``pm_acc_rst``, ``pm_out``, ``pm_out_cm`` rows
+   * - R3
+     - PD held at ff_hot: the start-up injects 5 to 100 uA into the clamped bias
+     - high
+     - PD opens the injector and forces its sense node; PD pulls VCMFB to VSS
+     - ``pd`` row; ``startup`` row; planted ``startup_injector_off``
+   * - R4
+     - Mid-rail nfet_01v8 and pfet_01v8 switches barely conduct at ss_cold (17 MOhm)
+     - high
+     - Every mid-rail switch a TG of lvt devices, sized at ss_cold
+     - ``switch`` and ``switch_acc`` benches (own rows ``switch_ron``, ``switch_ron_acc``,
+       ``switch_ron_clamp``)
+   * - R5
+     - OTA #1's offset and 1/f add 16 times with one sign (40 to 80 mV pedestal)
+     - high
+     - SGN chops OTA #1's inputs and outputs
+     - ``frame`` prints ``pedestal_mv``; ``noise`` prints OTA #1's line
+   * - R6
+     - Free-running SC CMFB refresh kicks the outputs by 130 to 190 e while the ADC samples
+     - high
+     - Refresh free-runs only until the first release; CMFB #2 frozen under FHLD
+     - ``channel`` prints ``hold_ripple_uv``
+   * - R7
+     - Noise weights miss the clamp instant and the droop; SF 1/f twice the plan; ARST kT/Cf
+       missing
+     - high
+     - 17-point weights from the droop recursion, H(0) = 0; ARST and OTA lines added
+     - ``noise`` prints each line, the total and H(0)
+   * - R8
+     - Stability benches rebuilt the networks with fixed resistors; the extracted core had no
+       place to inject
+     - high
+     - gf_core brings OTA #1's outputs out apart from their loads (O1P/O1N, L1P/L1N)
+     - ``loop_acc``, ``loop_out`` on the extracted core
+   * - R9
+     - Cs and Cf scaled together: gain 86 to 89 uV/e
+     - high
+     - Cs grows only with Ccl >= 16 Cs; not scaled
+     - ``gain`` row at every corner
+   * - R10
+     - Current spent on sampled-thermal lines that only capacitance moves
+     - medium
+     - Column band limit 3 to 6 pF, OTA loads 0.75 to 1.5 pF, currents held
+     - ``noise``, ``loop_acc``, ``loop_out``
+   * - R11
+     - acc_steps blamed on OTA #1's gain (1.9 % at tt, 2.1 % at ff_hot)
+     - medium
+     - Causes found instead: S2's pfet channel charge (pfets sized to the nfets' gate area),
+       then OTA #1's floating input common mode handed back to X by plate A (fixed by R18)
+     - separating runs in the design notes (25, 28, 29); ``acc_steps`` own row
+   * - R12
+     - gf_acc would first reach LVS inside the assembly
+     - medium
+     - gf_acc has its own layout key and configuration
+     - ``signoff run signoff/gf_acc.toml``
+   * - R13
+     - CI headroom for the extracted core about 1.4x
+     - medium
+     - Long decks shortened (sine clock, interpolated PSDs, reltol 1e-4, short idle)
+     - ``.ci/run`` prints its wall time and CPU-minutes
+   * - R14
+     - OTA #1's noise line counted the closed-loop noise gain (12.1 e read for 7.2)
+     - medium
+     - The line is the summing nodes' differential noise at each transfer's end, chopped
+     - ``noise`` prints both OTA #1 lines
+   * - R15
+     - A shield bootstrapped on COL under the SN pad: 10 to 13 fF counted in the noise though
+       not in the gain; total 30 to 33 e at ff_hot
+     - high
+     - SN's drawn load at most 2 fF counted whole: the smallest legal pad on metal 5 over the
+       substrate, SN's route short; the noise bench runs the drawn pixel
+     - own row ``pixel_sn_cap`` (``signoff/gf_pixel.toml``); ``noise`` with gf_pixel extracted,
+       printing ``c_sn_ff``
+   * - R16
+     - The pair's figure read at SN misses charge coupled onto X (4 fF along the shared edge
+       is 3 e)
+     - high
+     - Read at X, v(X)/v(X'), with v(SN)/v(SN') beside it; the macro-level recheck waits for
+       the drawn macro
+     - ``pair`` bench on the extracted pair (``signoff/gf_pixel_pair.toml``); planted
+       ``pair_col_beside_sn``
+   * - R17
+     - VCM before VDD forward-biases every TG pfet on VCM (about 1.5 mA)
+     - high
+     - Already built: gf_vcm passes VCM through lvt nfets gated by VDD
+     - own row ``ref_current`` (``wakeup``)
+   * - R18
+     - Plate-A reset in the bottom-plate delay leaves 80 to 95 % of the residue; one slowed
+       tick would tie X to a summing node
+     - high
+     - A tick of its own from gf_seq (PRST, tick 0 of each sample; S1 ticks 2 to 6); TGs
+       from both plates to VCM
+     - ``acc_steps`` at every corner on the extracted core; ``ron_prst_kohm`` in
+       ``switch_acc``
+   * - 2nd-1
+     - CMFB #2 never refreshed while the channel idles
+     - medium
+     - Idle drawn 2 nA from CMFB #2's node for 10 us, then a 2000 e frame
+     - own row ``idle_gain`` (``wakeup``)
+   * - 2nd-2
+     - The drawn core would have no DRC, LVS or extraction of its own
+     - medium
+     - gf_core is its own drawn cell; planted ``core_sum_pair_crossed``
+     - ``signoff run signoff/gf_core.toml``
+   * - 2nd-3
+     - A host that pulses START one clock at PD release + 5.00 us
+     - high
+     - READY by the 79th edge
+     - own row ``wakeup_start`` (``wakeup``)
+   * - 2nd-4
+     - PD in mid-frame spoils the next frame (4.6 mV at ss_cold)
+     - high
+     - S1 empties Cs in every frame's reset slot
+     - own row ``pd_midframe`` (``wakeup``)
+   * - 2nd-5
+     - VRST before VDD drew 6.0 mA through the reset pfet's well
+     - high
+     - Reset pfet's n-well on VRST; gf_vcm
+     - own row ``ref_current``
+   * - 2nd-6
+     - Bottom-plate sampling as planned
+     - low
+     - Local delay in gf_acc: X side opens 6.8 to 14.5 ns after the VCM side
+     - design notes 22; ``acc_steps``
+   * - 2nd-7
+     - Host references through a real source
+     - low
+     - 200 Ohm in every channel bench; 2 pF of the macro's own on VCM
+     - ``frame``, ``channel``
+   * - wake-out
+     - From PD release to the first FTRK (about 25 us) FTRK and FHLD were both low: OTA #2
+       ran open loop, outputs 1.31 and 0.37 V at ss_cold, ACCP/ACCN kicked by 0.27 V at FTRK
+     - medium
+     - gf_seq's reset state holds FHLD high, so the flip-around holds its parked level
+     - own row ``wake_out`` (``wakeup``: largest abs(OUTP - OUTN) from each PD release to the
+       next FTRK)
+   * - noise-Cs
+     - The noise bench must read the capacitors it refers to
+     - medium
+     - Capacitances measured from the simulated circuit
+     - ``noise`` on a copy with ``cs_unit_count`` (Cs 261 to 111 fF read)
+   * - model
+     - The model must move with the circuit, not with its own constants
+     - high
+     - Parameters from block runs at the same corner
+     - ``model`` row; planted ``ccl_unit_count`` on ``model_gain``
+   * - seq-1
+     - A flip-flop left out of reset
+     - medium
+     - The reset test fails on any unknown output
+     - planted ``seq_reset_one_ff``
+   * - seq-2
+     - A register that only feeds an ``if`` hides X in Icarus
+     - medium
+     - The reset test reads gf_seq's own registers
+     - own row ``seq_reset_state``
+   * - seq-3
+     - A phase fault crashed the model instead of being counted
+     - medium
+     - The bench feeds the model 1 ps late and parks it on a bad phase
+     - planted ``seq_s2_early``
