@@ -9,6 +9,7 @@ module gf_channel_model #(
   input  wire logic rstb,
   input  wire logic clamp,
   input  wire logic arst,
+  input  wire logic prst,
   input  wire logic s1,
   input  wire logic s2,
   input  wire logic sgn,
@@ -151,12 +152,14 @@ module gf_channel_model #(
 
   // ---- phase checks: unknown or overlapping phases are outside the model ----
   // reduction XOR, not $isunknown: Icarus 13 gives 1 for $isunknown of a concatenation
-  always @(pd, rstb, clamp, arst, s1, s2, sgn, ftrk, fhld)
+  always @(pd, rstb, clamp, arst, prst, s1, s2, sgn, ftrk, fhld)
     if (pd === 1'b0) begin
-      if ((^{rstb, clamp, arst, s1, s2, sgn, ftrk, fhld}) === 1'bx)
+      if ((^{rstb, clamp, arst, prst, s1, s2, sgn, ftrk, fhld}) === 1'bx)
         $fatal(1, "gf_channel_model: unknown phase input at %.3f ns: %b", $realtime,
-               {rstb, clamp, arst, s1, s2, sgn, ftrk, fhld});
+               {rstb, clamp, arst, prst, s1, s2, sgn, ftrk, fhld});
       if (s1 && s2) $fatal(1, "gf_channel_model: S1 and S2 overlap at %.3f ns", $realtime);
+      if (prst && s1) $fatal(1, "gf_channel_model: PRST and S1 overlap at %.3f ns", $realtime);
+      if (prst && s2) $fatal(1, "gf_channel_model: PRST and S2 overlap at %.3f ns", $realtime);
       if (ftrk && fhld) $fatal(1, "gf_channel_model: FTRK and FHLD overlap at %.3f ns", $realtime);
     end
 
@@ -179,6 +182,7 @@ module gf_channel_model #(
   end
 
   // ---- samples: droop recursion ----
+  // PRST needs no action: s_last already takes plate A from VCM at every S1
   always @(negedge s1) if (pd === 1'b0) begin
     if (clamp) s_last = 0;
     else begin

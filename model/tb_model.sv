@@ -15,11 +15,12 @@ module tb_model #(
   logic rst_n = 1'b1;
   logic pd;
   logic start = 1'b1;
-  logic rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
+  logic rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
 
   gf_seq u_seq (
     .clk, .rst_n, .pd, .start,
-    .rstb, .clamp, .arst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready, .valid
+    .rstb, .clamp, .arst, .prst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready,
+    .valid
   );
 
   // 16 MHz clock, first rise at 31.76 ns (bench/seq.spice)
@@ -146,7 +147,7 @@ module tb_model #(
     logic held;
 
     gf_channel_model #(.CHANNEL(c)) u_ch (
-      .pd, .rstb, .clamp, .arst, .s1, .s2, .sgn, .ftrk, .fhld, .vout, .held
+      .pd, .rstb, .clamp, .arst, .prst, .s1, .s2, .sgn, .ftrk, .fhld, .vout, .held
     );
 
     // charge arrival

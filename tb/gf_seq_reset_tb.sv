@@ -10,9 +10,9 @@ module gf_seq_reset_tb;
   // ticks and 20 ticks of the third
   localparam int  N_AFTER = 2 + 78 + 2 * 339 + 20;
 
-  localparam int N_OUT = 14;
+  localparam int N_OUT = 15;
   string out_name [N_OUT] = '{"valid", "ready", "fhld", "ftrk", "cb2", "cb1", "ca2", "ca1",
-                              "sgn", "s2", "s1", "arst", "clamp", "rstb"};
+                              "sgn", "s2", "s1", "prst", "arst", "clamp", "rstb"};
 
   // inputs driven from power-up; START held, so frames run back to back
   logic clk   = 1'b0;
@@ -21,20 +21,20 @@ module gf_seq_reset_tb;
   logic b_pd    = 1'b0;                     // run pd: rst_n held 1
   always #(TICK / 2.0) clk = ~clk;
 
-  wire logic [13:0] qa, qb;
+  wire logic [14:0] qa, qb;
 
   gf_seq u_rst (
     .clk, .rst_n (a_rst_n), .pd (1'b0), .start,
-    .rstb (qa[13]), .clamp (qa[12]), .arst (qa[11]), .s1 (qa[10]), .s2 (qa[9]), .sgn (qa[8]),
-    .ca1 (qa[7]), .ca2 (qa[6]), .cb1 (qa[5]), .cb2 (qa[4]), .ftrk (qa[3]), .fhld (qa[2]),
-    .ready (qa[1]), .valid (qa[0])
+    .rstb (qa[14]), .clamp (qa[13]), .arst (qa[12]), .prst (qa[11]), .s1 (qa[10]), .s2 (qa[9]),
+    .sgn (qa[8]), .ca1 (qa[7]), .ca2 (qa[6]), .cb1 (qa[5]), .cb2 (qa[4]), .ftrk (qa[3]),
+    .fhld (qa[2]), .ready (qa[1]), .valid (qa[0])
   );
 
   gf_seq u_pd (
     .clk, .rst_n (1'b1), .pd (b_pd), .start,
-    .rstb (qb[13]), .clamp (qb[12]), .arst (qb[11]), .s1 (qb[10]), .s2 (qb[9]), .sgn (qb[8]),
-    .ca1 (qb[7]), .ca2 (qb[6]), .cb1 (qb[5]), .cb2 (qb[4]), .ftrk (qb[3]), .fhld (qb[2]),
-    .ready (qb[1]), .valid (qb[0])
+    .rstb (qb[14]), .clamp (qb[13]), .arst (qb[12]), .prst (qb[11]), .s1 (qb[10]), .s2 (qb[9]),
+    .sgn (qb[8]), .ca1 (qb[7]), .ca2 (qb[6]), .cb1 (qb[5]), .cb2 (qb[4]), .ftrk (qb[3]),
+    .fhld (qb[2]), .ready (qb[1]), .valid (qb[0])
   );
 
   // gf_seq's own registers: Icarus takes the else branch of an if on X and the default of a
@@ -53,8 +53,8 @@ module gf_seq_reset_tb;
   logic    ready_last[2];
 
   // bit by bit, on a copy: Icarus 13's $isunknown of a concatenation reads 1 for known bits
-  task automatic check_run(input int r, input logic [13:0] q);
-    logic [13:0] v;
+  task automatic check_run(input int r, input logic [14:0] q);
+    logic [14:0] v;
     v = q;
     for (int b = 0; b < N_OUT; b++)
       if (v[b] !== 1'b0 && v[b] !== 1'b1) begin

@@ -15,43 +15,50 @@ module gf_seq_tb;
   localparam real EVENT_TOL_PCT = 0.1;
 
   // output bits, in this order throughout
-  localparam int B_RSTB = 13, B_CLAMP = 12, B_ARST = 11, B_S1 = 10, B_S2 = 9, B_SGN = 8,
-                 B_CA1 = 7, B_CA2 = 6, B_CB1 = 5, B_CB2 = 4, B_FTRK = 3, B_FHLD = 2,
+  localparam int B_RSTB = 14, B_CLAMP = 13, B_ARST = 12, B_PRST = 11, B_S1 = 10, B_S2 = 9,
+                 B_SGN = 8, B_CA1 = 7, B_CA2 = 6, B_CB1 = 5, B_CB2 = 4, B_FTRK = 3, B_FHLD = 2,
                  B_READY = 1, B_VALID = 0;
-  localparam logic [13:0] SAFE = 14'b0110_0000_0000_00;   // rstb 0, clamp 1, arst 1, rest 0
+  localparam int N_OUT = 15;
+  // rstb 0, clamp 1, arst 1, fhld 1, rest 0
+  localparam logic [14:0] SAFE = 15'b011_0000_0000_0100;
 
   // ---- named checks ----
-  localparam int F_TABLE      = 0;        // 0..13: tick table, one per output bit
-  localparam int F_BETWEEN    = 14;
-  localparam int F_S12_OVL    = 15;
-  localparam int F_S12_GAP    = 16;
-  localparam int F_FA_OVL     = 17;
-  localparam int F_FA_GAP     = 18;
-  localparam int F_CA_OVL     = 19;
-  localparam int F_CA_GAP     = 20;
-  localparam int F_CB_OVL     = 21;
-  localparam int F_CB_GAP     = 22;
-  localparam int F_RELEASE    = 23;
-  localparam int F_CS_EMPTY   = 24;
-  localparam int F_S1_S2      = 25;
-  localparam int F_CA_S2      = 26;
-  localparam int F_CA_FTRK    = 27;
-  localparam int F_CA_REL     = 28;
-  localparam int F_CA_FROZEN  = 29;
-  localparam int F_CB_FTRK    = 30;
-  localparam int F_CB_FROZEN  = 31;
-  localparam int F_CB_PERIOD  = 32;
-  localparam int F_V_START    = 33;
-  localparam int F_V_LEN      = 34;
-  localparam int F_V_FHLD     = 35;
-  localparam int F_PD_NOW     = 36;       // +0 pd, +4 rst_n
-  localparam int F_PD_HELD    = 37;
-  localparam int F_PD_READY   = 38;
-  localparam int F_PD_START   = 39;
-  localparam int F_EVENT      = 44;
-  localparam int F_DARK       = 45;
-  localparam int F_MODEL_OFF  = 46;
-  localparam int N_CHECKS     = 47;
+  localparam int F_TABLE      = 0;        // 0..14: tick table, one per output bit
+  localparam int F_BETWEEN    = 15;
+  localparam int F_S12_OVL    = 16;
+  localparam int F_S12_GAP    = 17;
+  localparam int F_PS1_OVL    = 18;
+  localparam int F_PS1_GAP    = 19;
+  localparam int F_PS2_OVL    = 20;
+  localparam int F_PS2_GAP    = 21;
+  localparam int F_FA_OVL     = 22;
+  localparam int F_FA_GAP     = 23;
+  localparam int F_CA_OVL     = 24;
+  localparam int F_CA_GAP     = 25;
+  localparam int F_CB_OVL     = 26;
+  localparam int F_CB_GAP     = 27;
+  localparam int F_RELEASE    = 28;
+  localparam int F_CS_EMPTY   = 29;
+  localparam int F_S1_S2      = 30;
+  localparam int F_PRST_S1    = 31;
+  localparam int F_CA_S2      = 32;
+  localparam int F_CA_FTRK    = 33;
+  localparam int F_CA_REL     = 34;
+  localparam int F_CA_FROZEN  = 35;
+  localparam int F_CB_FTRK    = 36;
+  localparam int F_CB_FROZEN  = 37;
+  localparam int F_CB_PERIOD  = 38;
+  localparam int F_V_START    = 39;
+  localparam int F_V_LEN      = 40;
+  localparam int F_V_FHLD     = 41;
+  localparam int F_PD_NOW     = 42;       // +0 pd, +4 rst_n
+  localparam int F_PD_HELD    = 43;
+  localparam int F_PD_READY   = 44;
+  localparam int F_PD_START   = 45;
+  localparam int F_EVENT      = 50;
+  localparam int F_DARK       = 51;
+  localparam int F_MODEL_OFF  = 52;
+  localparam int N_CHECKS     = 53;
 
   string name_of [N_CHECKS];
   int    n_fail  [N_CHECKS];
@@ -64,29 +71,30 @@ module gf_seq_tb;
   logic start = 1'b0;
   always #(TICK / 2.0) clk = ~clk;
 
-  logic rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
+  logic rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid;
   real  vout;
   logic held;
 
   gf_seq u_seq (
     .clk, .rst_n, .pd, .start,
-    .rstb, .clamp, .arst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready, .valid
+    .rstb, .clamp, .arst, .prst, .s1, .s2, .sgn, .ca1, .ca2, .cb1, .cb2, .ftrk, .fhld, .ready,
+    .valid
   );
 
   // model inputs 1 ps behind gf_seq: the model stops with $fatal on overlapping or unknown
   // phases, so the bench sees them first, counts them and parks the model in PD
   logic m_off = 1'b0;
-  logic m_pd, m_rstb, m_clamp, m_arst, m_s1, m_s2, m_sgn, m_ftrk, m_fhld;
-  assign #0.001 {m_pd, m_rstb, m_clamp, m_arst, m_s1, m_s2, m_sgn, m_ftrk, m_fhld} =
-                {pd | m_off, rstb, clamp, arst, s1, s2, sgn, ftrk, fhld};
+  logic m_pd, m_rstb, m_clamp, m_arst, m_prst, m_s1, m_s2, m_sgn, m_ftrk, m_fhld;
+  assign #0.001 {m_pd, m_rstb, m_clamp, m_arst, m_prst, m_s1, m_s2, m_sgn, m_ftrk, m_fhld} =
+                {pd | m_off, rstb, clamp, arst, prst, s1, s2, sgn, ftrk, fhld};
 
   gf_channel_model u_model (
-    .pd (m_pd), .rstb (m_rstb), .clamp (m_clamp), .arst (m_arst), .s1 (m_s1), .s2 (m_s2),
-    .sgn (m_sgn), .ftrk (m_ftrk), .fhld (m_fhld), .vout, .held
+    .pd (m_pd), .rstb (m_rstb), .clamp (m_clamp), .arst (m_arst), .prst (m_prst), .s1 (m_s1),
+    .s2 (m_s2), .sgn (m_sgn), .ftrk (m_ftrk), .fhld (m_fhld), .vout, .held
   );
 
-  function logic [13:0] outs();
-    return {rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid};
+  function logic [14:0] outs();
+    return {rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid};
   endfunction
 
   // ---- reference, from the tick table's text ----
@@ -105,7 +113,7 @@ module gf_seq_tb;
   int          r_vleft;                   // VALID ticks left
   int          r_since_v;                 // ticks since VALID rose, -1 none
   bit          r_fhld;
-  logic [13:0] e = SAFE;
+  logic [14:0] e = SAFE;
   int          n_whole = 0;               // frames run from tick 0 to 337
   event        ref_tick;
 
@@ -120,8 +128,8 @@ module gf_seq_tb;
   endfunction
 
   // a frame tick's own outputs (refresh under the frame's lock, FTRK's CMFB #2 period)
-  function logic [13:0] frame_row(input int t);
-    logic [13:0] o;
+  function logic [14:0] frame_row(input int t);
+    logic [14:0] o;
     int          sl, j;
     o  = SAFE;
     sl = slot_of(t);
@@ -146,7 +154,8 @@ module gf_seq_tb;
         o[B_RSTB]  = 1'b1;
         o[B_CLAMP] = 1'b0;
         o[B_ARST]  = 1'b0;
-        o[B_S1]    = (j <= 6);
+        o[B_PRST]  = (j == 0);
+        o[B_S1]    = (j >= 2) && (j <= 6);
         o[B_S2]    = (j >= 8) && (j <= 14);
         o[B_CA1]   = (j == 1);
         o[B_CA2]   = (j == 3);
@@ -169,13 +178,13 @@ module gf_seq_tb;
     return o;
   endfunction
 
-  logic [13:0] row [0:337];
+  logic [14:0] row [0:337];
   initial for (int t = 0; t <= 337; t++) row[t] = frame_row(t);
 
   // outputs of this tick: the frame row, or wake and idle (pixel in reset, CMFB #1
   // free-running); refresh phase from the frame tick inside a frame, the running ticks outside
-  function logic [13:0] ref_outputs();
-    logic [13:0] o;
+  function logic [14:0] ref_outputs();
+    logic [14:0] o;
     int          p;
     if (r_mode == M_RESET) return SAFE;
     if (r_mode == M_FRAME) begin
@@ -209,7 +218,7 @@ module gf_seq_tb;
         r_cbfree  = 1'b1;
         r_vleft   = 0;
         r_since_v = -1;
-        r_fhld    = 1'b0;
+        r_fhld    = 1'b1;                     // held from reset to the first frame's tick 321
       end
       if (r_rel >= 3) begin
         r_k++;
@@ -278,7 +287,7 @@ module gf_seq_tb;
   endfunction
 
   // ---- tick table and phase rules, sampled 2 ns after each clock edge ----
-  logic [13:0] h [0:4];                   // h[0] this tick, h[n] n ticks before
+  logic [14:0] h [0:4];                   // h[0] this tick, h[n] n ticks before
   bit          hr[0:4];                   // a reset touched that tick
   int          n_ticks  = 0;
   bit          emptied  = 1'b0;           // S1 high in this frame's reset slot
@@ -289,10 +298,10 @@ module gf_seq_tb;
   always @(ref_tick)
     if (r_mode == M_FRAME && r_t == 0) r_frame_first = r_first;
 
-  logic [13:0] ro, fa, pre;               // rose, fell (not by a reset), high in the 4 ticks before
+  logic [14:0] ro, fa, pre;               // rose, fell (not by a reset), high in the 4 ticks before
 
   task tick_checks();
-    logic [13:0] d;
+    logic [14:0] d;
     d = outs();
     h[4]  = h[3];
     h[3]  = h[2];
@@ -309,16 +318,23 @@ module gf_seq_tb;
 
     // tick table, edge by edge
     if (d !== e)
-      for (int b = 0; b < 14; b++)
+      for (int b = 0; b < N_OUT; b++)
         if (d[b] !== e[b]) fail(F_TABLE + b, $sformatf(": got %b, table %b", d[b], e[b]));
     if ($isunknown(d)) return;
-    ro  = h[0] & ~h[1];
-    fa  = hr[0] ? 14'd0 : (~h[0] & h[1]);
+    // a reset raises FHLD as it drops FTRK, both at once: the gap rules are for clocked edges
+    ro  = hr[0] ? 15'd0 : (h[0] & ~h[1]);
+    fa  = hr[0] ? 15'd0 : (~h[0] & h[1]);
     pre = h[1] | h[2] | h[3] | h[4];
 
-    // one tick with both low between S1 and S2, FTRK and FHLD, each refresh pair
+    // one tick with both low between S1 and S2, PRST and either, FTRK and FHLD, each refresh pair
     if ((ro[B_S2] && (h[0][B_S1] || h[1][B_S1])) || (ro[B_S1] && (h[0][B_S2] || h[1][B_S2])))
       fail(F_S12_GAP, "");
+    if ((ro[B_S1] && (h[0][B_PRST] || h[1][B_PRST])) ||
+        (ro[B_PRST] && (h[0][B_S1] || h[1][B_S1])))
+      fail(F_PS1_GAP, "");
+    if ((ro[B_S2] && (h[0][B_PRST] || h[1][B_PRST])) ||
+        (ro[B_PRST] && (h[0][B_S2] || h[1][B_S2])))
+      fail(F_PS2_GAP, "");
     if ((ro[B_FHLD] && (h[0][B_FTRK] || h[1][B_FTRK])) ||
         (ro[B_FTRK] && (h[0][B_FHLD] || h[1][B_FHLD])))
       fail(F_FA_GAP, "");
@@ -346,17 +362,23 @@ module gf_seq_tb;
     if (ro[B_S2] && !(h[2][B_S1] && !h[1][B_S1]))
       fail(F_S1_S2, ": S2 rises, S1 did not fall one tick before");
 
+    // PRST: Cs's plates at VCM on tick 0 of every sample, two ticks before its S1
+    if (ro[B_S1] && h[0][B_RSTB] && !(h[2][B_PRST] && !h[1][B_PRST]))
+      fail(F_PRST_S1, ": S1 rises in a sample, PRST not high two ticks before");
+
     // CMFB refresh: quiet 4 ticks before S2, FTRK and the release fall
     if (fa[B_S2] && (pre[B_CA1] || pre[B_CA2])) fail(F_CA_S2, "");
     if (fa[B_FTRK] && (pre[B_CA1] || pre[B_CA2])) fail(F_CA_FTRK, "");
     if ((fa[B_CLAMP] || fa[B_ARST]) && (pre[B_CA1] || pre[B_CA2])) fail(F_CA_REL, "");
     if (fa[B_FTRK] && (pre[B_CB1] || pre[B_CB2])) fail(F_CB_FTRK, "");
-    // CMFB #1 frozen: release, hit and output slots, and outside CLAMP or S1
+    // CMFB #1 frozen: release, hit and output slots, and outside CLAMP or S1. The gap tick
+    // after PRST (j = 1) counts as S1's, since CA1 refreshes there.
     if (h[0][B_CA1] || h[0][B_CA2]) begin
       if (r_mode == M_FRAME && ((r_t >= 44 && r_t < 50) || (r_t >= 178 && r_t < 194) ||
                                 r_t >= 322))
         fail(F_CA_FROZEN, ": in a frozen slot");
-      if (!h[0][B_CLAMP] && !h[0][B_S1]) fail(F_CA_FROZEN, ": with CLAMP and S1 low");
+      if (!h[0][B_CLAMP] && !h[0][B_S1] && !h[1][B_PRST])
+        fail(F_CA_FROZEN, ": with CLAMP and S1 low");
     end
     // CMFB #2 frozen: under FHLD while VALID is high and one tick more, ticks 326..337, and
     // the first frame after reset from its release tick to its FTRK
@@ -403,12 +425,15 @@ module gf_seq_tb;
   always @(posedge pd or negedge rst_n) t_rst = $realtime;
 
   always @(s1, s2)     if (s1 === 1'b1 && s2 === 1'b1)     fail(F_S12_OVL, "");
+  always @(prst, s1)   if (prst === 1'b1 && s1 === 1'b1)   fail(F_PS1_OVL, "");
+  always @(prst, s2)   if (prst === 1'b1 && s2 === 1'b1)   fail(F_PS2_OVL, "");
   always @(ftrk, fhld) if (ftrk === 1'b1 && fhld === 1'b1) fail(F_FA_OVL, "");
 
-  logic [7:0] ph_in;
-  always @(pd, rstb, clamp, arst, s1, s2, sgn, ftrk, fhld) begin
-    ph_in = {rstb, clamp, arst, s1, s2, sgn, ftrk, fhld};
-    if (pd === 1'b0 && !m_off && ($isunknown(ph_in) || (s1 && s2) || (ftrk && fhld))) begin
+  logic [8:0] ph_in;
+  always @(pd, rstb, clamp, arst, prst, s1, s2, sgn, ftrk, fhld) begin
+    ph_in = {rstb, clamp, arst, prst, s1, s2, sgn, ftrk, fhld};
+    if (pd === 1'b0 && !m_off && ($isunknown(ph_in) || (s1 && s2) || (prst && (s1 || s2)) ||
+                                  (ftrk && fhld))) begin
       m_off = 1'b1;
       fail(F_MODEL_OFF, $sformatf(": phases %b", ph_in));
     end
@@ -416,8 +441,9 @@ module gf_seq_tb;
   always @(ca1, ca2)   if (ca1 === 1'b1 && ca2 === 1'b1)   fail(F_CA_OVL, "");
   always @(cb1, cb2)   if (cb1 === 1'b1 && cb2 === 1'b1)   fail(F_CB_OVL, "");
 
-  logic [13:0] d_last = 'x;
-  always @(rstb, clamp, arst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready, valid) begin
+  logic [14:0] d_last = 'x;
+  always @(rstb, clamp, arst, prst, s1, s2, sgn, ca1, ca2, cb1, cb2, ftrk, fhld, ready,
+           valid) begin
     if (!$isunknown(d_last) && $realtime != t_edge && $realtime != t_rst)
       fail(F_BETWEEN, $sformatf(": %b to %b", d_last, outs()));
     d_last = outs();
@@ -595,6 +621,7 @@ module gf_seq_tb;
     name_of[F_TABLE + B_RSTB]  = "tick_table.rstb";
     name_of[F_TABLE + B_CLAMP] = "tick_table.clamp";
     name_of[F_TABLE + B_ARST]  = "tick_table.arst";
+    name_of[F_TABLE + B_PRST]  = "tick_table.prst";
     name_of[F_TABLE + B_S1]    = "tick_table.s1";
     name_of[F_TABLE + B_S2]    = "tick_table.s2";
     name_of[F_TABLE + B_SGN]   = "tick_table.sgn";
@@ -609,6 +636,10 @@ module gf_seq_tb;
     name_of[F_BETWEEN]   = "output_between_clock_edges";
     name_of[F_S12_OVL]   = "s1_s2_overlap";
     name_of[F_S12_GAP]   = "s1_s2_no_gap_tick";
+    name_of[F_PS1_OVL]   = "prst_s1_overlap";
+    name_of[F_PS1_GAP]   = "prst_s1_no_gap_tick";
+    name_of[F_PS2_OVL]   = "prst_s2_overlap";
+    name_of[F_PS2_GAP]   = "prst_s2_no_gap_tick";
     name_of[F_FA_OVL]    = "ftrk_fhld_overlap";
     name_of[F_FA_GAP]    = "ftrk_fhld_no_gap_tick";
     name_of[F_CA_OVL]    = "ca1_ca2_overlap";
@@ -618,6 +649,7 @@ module gf_seq_tb;
     name_of[F_RELEASE]   = "release_order";
     name_of[F_CS_EMPTY]  = "cs_not_emptied_in_reset";
     name_of[F_S1_S2]     = "s1_fall_before_s2";
+    name_of[F_PRST_S1]   = "sample_s1_without_prst";
     name_of[F_CA_S2]     = "cmfb1_refresh_near_s2_fall";
     name_of[F_CA_FTRK]   = "cmfb1_refresh_near_ftrk_fall";
     name_of[F_CA_REL]    = "cmfb1_refresh_near_release";

@@ -1,7 +1,7 @@
 # gf_seq: 16 MHz frame sequencer
 set host_in  [get_ports start]
 set async_in [get_ports {pd rst_n}]
-set analog_out [get_ports {rstb clamp arst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld}]
+set analog_out [get_ports {rstb clamp arst prst s1 s2 sgn ca1 ca2 cb1 cb2 ftrk fhld}]
 set host_out [get_ports {ready valid}]
 
 # master clock, one tick
