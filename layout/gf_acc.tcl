@@ -130,6 +130,8 @@ proc build {} {
         NS1a s1d   {VDD mns1_m}    {VSS s1bx}      0.84 0.84 0.15  {}
         NS1b s1f   {mns1_m s1bx}   {s1bx VSS}      0.84 0.84 0.15 -0.65
         DS1E s1bx  {s1dx VDD}      {s1dx VSS}      1.68 0.84 0.15  0.3
+        DPRA PRST  {VDD prb}       {VSS prb}       0.84 0.42 0.15  0.3
+        DPRB prb   {prd VDD}       {prd VSS}       0.84 0.42 0.15  0.3
     }
     # schematic names of each driver column's devices
     set dnames {
@@ -138,11 +140,17 @@ proc build {} {
         GN1a {MGN1pa MGN1na} GN1b {MGN1pb MGN1nb} DG1 {MDG1p MDG1n}
         DS1A {MDS1Ap MDS1An} DS1B {MDS1Bp MDS1Bn} DS1C {MDS1Cp MDS1Cn} DS1D {MDS1Dp MDS1Dn}
         NS1a {MNS1Ap MNS1An} NS1b {MNS1Bp MNS1Bn} DS1E {MDS1Ep MDS1En}
+        DPRA {MDPRAp MDPRAn} DPRB {MDPRBp MDPRBn}
     }
+    # The outer channels have no track left beside the plate-reset drivers, so the drain that
+    # each of them needs only locally lands on metal2 between its row and the channel.
+    set land {DPRA N DPRB P}
     # ---- TGs: name {left right} n-gate p-gate nW pW
     set tgl {
         S1A  {X pa}        s1dx s1bx 1 2
+        PRA  {pa VCM}      prd  prb  1 0.42
         S1B  {VCM pb}      s1d  s1b  1 2
+        PRB  {pb VCM}      prd  prb  1 0.42
         CO1P {OOUTP ACCP}  sgd  sgb  2 4
         CO0P {OOUTN ACCP}  sgb  sgd  2 4
         CI1P {OINN SUMP}   sgd  sgb  2 4
@@ -200,6 +208,8 @@ proc build {} {
     set nM 10
     set yPb [expr {$yNt + 1.5 + 0.5 * ($nM - 1)}]
     set yPg0 [expr {$yPb + 4.435 + 0.45}]
+    set yLp [expr {$yPb + 2.0}]
+    set yLn [expr {$yNt - 1.6}]
     set H [expr {$yPg0 + 0.5 * ($nP - 1) + 0.16 + 0.45 + 0.8}]
     set H [expr {ceil($H * 10) / 10.0}]
     proc yM {k} "return \[expr {$yNt + 0.75 + 0.5 * \$k}\]"
@@ -240,10 +250,15 @@ proc build {} {
         # gate join in the middle channel
         R m1 [expr {$x - 0.145}] [expr {$yNt + 0.16}] [expr {$x + 0.145}] [expr {$yPb - 0.205}]
         dict lappend Mp $g $x
+        set side [expr {[dict exists $land $nm] ? [dict get $land $nm] : ""}]
         foreach net $p s {-1 1} {
             set xs [expr {$x + $s * $sd}]
             if {$net eq "VDD"} {
                 R m1 [expr {$xs - 0.115}] [dict get $pg yt] [expr {$xs + 0.115}] [expr {$H - 0.2}]
+            } elseif {$side eq "P"} {
+                R m1 [expr {$xs - 0.115}] [expr {[dict get $pg yt] - 0.05}] [expr {$xs + 0.115}] [expr {$yLp + 0.19}]
+                V1 $xs $yLp
+                set xland $xs
             } else {
                 dict lappend Pp $net $xs
                 lappend stubs [list P $net $xs [dict get $pg yt] 0.115]
@@ -253,6 +268,10 @@ proc build {} {
             set xs [expr {$x + $s * $sd}]
             if {$net eq "VSS"} {
                 R m1 [expr {$xs - 0.115}] $yS [expr {$xs + 0.115}] [dict get $ng yb]
+            } elseif {$side eq "N"} {
+                R m1 [expr {$xs - 0.115}] [expr {$yLn - 0.19}] [expr {$xs + 0.115}] [expr {[dict get $ng yb] + 0.05}]
+                V1 $xs $yLn
+                set xland $xs
             } else {
                 dict lappend Np $net $xs
                 lappend stubs [list N $net $xs [dict get $ng yb] 0.115]
@@ -263,12 +282,16 @@ proc build {} {
             if {$nm eq "NS1b"} { set out s1bx }
             set xl [expr {$x + $m3}]
             lappend m3lines [list $out $xl]
-            dict lappend Pp $out $xl
-            dict lappend Np $out $xl
+            if {$side ne "P"} { dict lappend Pp $out $xl }
+            if {$side ne "N"} { dict lappend Np $out $xl }
+            if {$side ne ""} {
+                set yl [expr {$side eq "P" ? $yLp : $yLn}]
+                R m2 [expr {min($xland, $xl) - 0.185}] [expr {$yl - 0.14}] [expr {max($xland, $xl) + 0.185}] [expr {$yl + 0.14}]
+            }
         }
     }
     # driver inputs from the pins (left edge) and from the output lines
-    foreach pn {ARST SGN S2 S1} { dict lappend Mp $pn 0.0 }
+    foreach pn {ARST SGN S2 S1 PRST} { dict lappend Mp $pn 0.0 }
     foreach ln $m3lines {
         lassign $ln net xl
         if {[dict exists $Mp $net]} { dict lappend Mp $net $xl }
@@ -320,6 +343,12 @@ proc build {} {
         }
         V1 $xs $y
     }
+    # A VSS line on the strap under prd shields the summing-node buses below, since prd takes
+    # the N channel's lowest track (0.2 fF into SUMN unshielded).
+    lassign [span [dict get $Np prd]] a b
+    track $yS $a $b
+    V1 [expr {$a + 0.2}] $yS
+    V1 [expr {$b - 0.2}] $yS
 
     # ---- middle channel: driver inputs (packed), analog nets (fixed)
     set ivs {}
@@ -330,7 +359,7 @@ proc build {} {
     }
     dict for {net pts} $Mp {
         lassign [span $pts] a b
-        if {$net in {ARST SGN S2 S1}} { set a 0 }
+        if {$net in {ARST SGN S2 S1 PRST}} { set a 0 }
         track [yM [dict get $Mt $net]] $a $b
     }
     foreach {nm g p n pw nw l m3} $drv {
@@ -339,8 +368,8 @@ proc build {} {
     # output lines: P track, N track and, where an input, the middle track
     foreach ln $m3lines {
         lassign $ln net xl
-        set yp [expr {$yPg0 + 0.5 * [dict get $Pt $net]}]
-        set yn [expr {$yNg0 + 0.5 * ($nN - 1 - [dict get $Nt $net])}]
+        set yp [expr {[dict exists $Pt $net] ? $yPg0 + 0.5 * [dict get $Pt $net] : $yLp}]
+        set yn [expr {[dict exists $Nt $net] ? $yNg0 + 0.5 * ($nN - 1 - [dict get $Nt $net]) : $yLn}]
         R m3 [expr {$xl - 0.17}] [expr {$yn - 0.17}] [expr {$xl + 0.17}] [expr {$yp + 0.17}]
         V2 $xl $yp
         V2 $xl $yn
@@ -359,7 +388,7 @@ proc build {} {
         SUMP  [rc [dict get $t CI1P]] [expr {$xax - 1.65}] \
         SUMN  [expr {$xax + 1.65}] [lc [dict get $t CI1N]] \
         X     $xXl [lc [dict get $t S1A]] \
-        VCM   $xVCMl [lc [dict get $t S1B]] \
+        VCM   $xVCMl [rc [dict get $t PRB]] \
         OINP  [lc [dict get $t CI0P]] $W \
         OINN  [lc [dict get $t CI1P]] $W \
         VSSa  [expr {[dict get $t CO1P] - 0.6}] [expr {$xsh + 0.3}] \
@@ -371,14 +400,19 @@ proc build {} {
         if {$b >= $W} { track $y [expr {$a - 0.25}] $W } else { track $y [expr {$a - 0.25}] [expr {$b + 0.25}] }
     }
 
-    # X and VCM up to the top edge
-    foreach {net xl idx} [list X $xXl 3 VCM $xVCMl 4] {
-        set y [yM [dict get $mt $net]]
-        R m3 [expr {$xl - 0.17}] [expr {$y - 0.17}] [expr {$xl + 0.17}] [expr {$H - 0.13}]
-        V2 $xl $y
-        V2 $xl [expr {$H - 0.3}]
-        pin $net $idx m2 [expr {$xl - 0.2}] [expr {$H - 0.6}] [expr {$xl + 0.2}] $H
-    }
+    # X and VCM up to the top edge. X jogs left along the edge, under VCM's riser, to 28.8 um,
+    # where gf_core and the macro above it expect the X pin.
+    set xXpin 28.8
+    set y [yM [dict get $mt X]]
+    R m3 [expr {$xXl - 0.17}] [expr {$y - 0.17}] [expr {$xXl + 0.17}] [expr {$H - 0.13}]
+    V2 $xXl $y
+    V2 $xXl [expr {$H - 0.3}]
+    R m2 [expr {$xXpin - 0.2}] [expr {$H - 0.6}] [expr {$xXl + 0.2}] $H
+    pin X 3 m2 [expr {$xXpin - 0.2}] [expr {$H - 0.6}] [expr {$xXpin + 0.2}] $H
+    set y [yM [dict get $mt VCM]]
+    R m3 [expr {$xVCMl - 0.17}] [expr {$y - 0.17}] [expr {$xVCMl + 0.17}] $H
+    V2 $xVCMl $y
+    pin VCM 4 m3 [expr {$xVCMl - 0.17}] [expr {$H - 0.6}] [expr {$xVCMl + 0.17}] $H
     # shields to VSS
     set y6 [yM [dict get $mt VSSb]]
     R m3 [expr {$xsh - 0.17}] [expr {$yS - 0.17}] [expr {$xsh + 0.17}] [expr {$y6 + 0.17}]
@@ -546,7 +580,7 @@ proc build {} {
         set y [yM [dict get $mt $net]]
         pin $net $idx m2 [expr {$W - 0.6}] [expr {$y - 0.16}] $W [expr {$y + 0.16}]
     }
-    foreach {net idx} {S1 11 S2 12 SGN 13 ARST 14} {
+    foreach {net idx} {S1 11 S2 12 SGN 13 ARST 14 PRST 15} {
         set y [yM [dict get $Mt $net]]
         pin $net $idx m2 0 [expr {$y - 0.16}] 0.6 [expr {$y + 0.16}]
     }

@@ -47,21 +47,22 @@ proc build {} {
     set cx 122.47
     set cy 12.7
     set W 176.5
+    set xa [lindex $::gf_acc_size 0]
     place gf_acc xacc 0 0
     place gf_ota xota1 $ox $oy
     place gf_cmfb xcmfb1 $cx $cy
 
     # OTA inputs: gf_acc's chopper outputs, m3 down the gap, m2 under the OTA
-    hvh 85.3 54.05 87.0 36.6 [expr {$ox+37.22}]
-    hvh 85.3 54.55 88.0 35.6 [expr {$ox+39.22}]
+    hvh $xa 54.05 92.2 36.6 [expr {$ox+37.22}]
+    hvh $xa 54.55 93.0 35.6 [expr {$ox+39.22}]
     foreach x [list [expr {$ox+37.22}] [expr {$ox+39.22}]] y {36.6 35.6} {
         V2 $x $y; V $x $y [expr {$oy+0.3}]; V2 $x [expr {$oy+0.3}]
     }
     # OTA loads: gf_acc's output chopper and the CMFB's sense inputs; L1N over the CMFB, since
     # no metal3 may pass within 1.34 um of its MIMs (capm.11)
     set yo [expr {$cy+7.6}]
-    hvh 85.3 56.05 89.0 $yo [expr {$cx+0.3}]
-    hvh 85.3 55.55 90.0 33.6 146.0
+    hvh $xa 56.05 93.8 $yo [expr {$cx+0.3}]
+    hvh $xa 55.55 94.6 33.6 146.0
     V2 146.0 33.6; V 146.0 33.6 $yo; V2 146.0 $yo; H $yo 146.0 [expr {$cx+21.8}]
     # CMFB node into the OTA, on from the CMFB's own metal3 riser
     set xf [expr {$cx+11.05}]
@@ -76,10 +77,12 @@ proc build {} {
     # VCM: gf_acc's top pin over the cell, down the gap, under the CMFB (metal3 2 um clear of
     # its MIMs), up into its pin on metal2
     R m2 27.7 66.6 28.1 67.56
-    H 67.4 27.9 91.0
-    V2 91.0 67.4; V 91.0 67.4 10.7
+    R m3 30.33 66.0 30.67 67.56
+    H 67.4 27.9 95.4
+    V2 30.5 67.39
+    V2 95.4 67.39; V 95.4 67.39 10.7
     set xv [expr {$cx+10.05}]
-    Hm3 10.7 91.0 $xv; V2 $xv 10.7
+    Hm3 10.7 95.4 $xv; V2 $xv 10.7
     R m2 [expr {$xv-0.15}] 10.7 [expr {$xv+0.15}] [expr {$cy+0.3}]
     # CMFB clocks and PD down to the bottom edge, metal2
     foreach d {9.045 13.055 11.05} {
@@ -107,7 +110,7 @@ proc build {} {
     pin ACCP 5 m2 84.7 35.64 86.0 35.96
     pin ACCN 6 m2 84.7 36.34 86.0 36.66
     set k 7
-    foreach {net y} {S1 53.05 S2 52.55 SGN 52.05 ARST 51.55} {
+    foreach {net y} {S1 53.05 S2 52.55 SGN 52.05 ARST 51.55 PRST 53.55} {
         pin $net $k m2 0 [expr {$y-0.16}] 0.6 [expr {$y+0.16}]
         incr k
     }
@@ -116,17 +119,17 @@ proc build {} {
         pin $net $k m2 [expr {$x-0.16}] 0 [expr {$x+0.16}] 0.6
         incr k
     }
-    pin VBN 14 m2 [expr {$W-0.6}] 31.44 $W 31.76
-    pin VBP 15 m2 [expr {$ox+37.135}] 66.0 [expr {$ox+37.505}] 66.6
-    pin VCN 16 m2 [expr {$W-0.6}] 32.44 $W 32.76
-    pin VCP 17 m2 [expr {$ox+38.935}] 66.0 [expr {$ox+39.305}] 66.6
-    pin O1P 18 m2 [expr {$ox+45.605}] 66.0 [expr {$ox+45.975}] 66.6
-    pin O1N 19 m2 [expr {$ox+30.465}] 66.0 [expr {$ox+30.835}] 66.6
-    pin L1P 20 m2 100.0 [expr {$yo-0.16}] 101.0 [expr {$yo+0.16}]
-    pin L1N 21 m2 100.0 33.44 101.0 33.76
-    pin I1P 22 m2 100.0 36.44 101.0 36.76
-    pin I1N 23 m2 100.0 35.44 101.0 35.76
-    pin CF1 24 m3 [expr {$xf-0.2}] 34.2 [expr {$xf+0.2}] 35.0
+    pin VBN 15 m2 [expr {$W-0.6}] 31.44 $W 31.76
+    pin VBP 16 m2 [expr {$ox+37.135}] 66.0 [expr {$ox+37.505}] 66.6
+    pin VCN 17 m2 [expr {$W-0.6}] 32.44 $W 32.76
+    pin VCP 18 m2 [expr {$ox+38.935}] 66.0 [expr {$ox+39.305}] 66.6
+    pin O1P 19 m2 [expr {$ox+45.605}] 66.0 [expr {$ox+45.975}] 66.6
+    pin O1N 20 m2 [expr {$ox+30.465}] 66.0 [expr {$ox+30.835}] 66.6
+    pin L1P 21 m2 100.0 [expr {$yo-0.16}] 101.0 [expr {$yo+0.16}]
+    pin L1N 22 m2 100.0 33.44 101.0 33.76
+    pin I1P 23 m2 100.0 36.44 101.0 36.76
+    pin I1N 24 m2 100.0 35.44 101.0 35.76
+    pin CF1 25 m3 [expr {$xf-0.2}] 34.2 [expr {$xf+0.2}] 35.0
 
     select clear
     box values 0 0 [i $W] [i 67.56]
