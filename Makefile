@@ -10,7 +10,7 @@ CORNERS    := tt ss_cold ss_hot ff_hot
 LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: gnuplot all build netlist seq layout channel corners mc crossings test core model spectrum weights sequencer datasheet clean
+.PHONY: gnuplot all build netlist seq layout channel corners mc crossings test core pixel model spectrum weights sequencer datasheet clean
 
 all: netlist
 
@@ -37,9 +37,10 @@ $(SEQ_VVP): rtl/gf_seq.sv rtl/gf_seq_cosim.sv
 # in its own session, so build/layout/gf_core holds one consistent set of device cells.
 .SECONDEXPANSION:
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := gf_ota gf_cmfb gf_acc gf_core
+DRAWN    := gf_ota gf_cmfb gf_acc gf_core gf_pixel gf_pixel_pair
 layout: $(foreach c,$(DRAWN),build/layout/$(c)/$(c).mag)
-build/layout/gf_core/gf_core.mag: $(foreach c,$(DRAWN),layout/$(c).tcl)
+build/layout/gf_core/gf_core.mag: $(foreach c,gf_ota gf_cmfb gf_acc gf_core,layout/$(c).tcl)
+build/layout/gf_pixel_pair/gf_pixel_pair.mag: layout/gf_pixel.tcl
 build/layout/%.mag: layout/$$(notdir $$*).tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) layout/$(notdir $*).tcl </dev/null >build/layout/$(notdir $*).log 2>&1 || { tail -20 build/layout/$(notdir $*).log; exit 1; }
@@ -52,6 +53,9 @@ CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel
 channel: build
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make channel: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+	@echo "make channel: six frames of 0 to 3000 e through the whole channel at $(CORNER) (pixel and core"
+	@echo "  extracted, gf_seq in the loop), one ngspice run of about 6 minutes at tt and up to twice that"
+	@echo "  at the slow corners; gain and INL are printed at its end."
 	signoff sim signoff/channel.toml channel --corner $(CORNER) --samples 0 | tee build/channel.$(CORNER).log
 	@grep -E 'gain_fit_uv_e|inl_pct' build/channel.$(CORNER).log >/dev/null || { echo "make channel: no gain or INL printed"; exit 1; }
 
@@ -79,6 +83,14 @@ core: build
 	signoff sim signoff/channel.toml noise loop_acc loop_out acc_steps --corner $(CORNER) --samples 0 --out build/core.$(CORNER)
 	signoff extract signoff/gf_core.toml gf_core
 	$(PYTHON_EXE) scripts/layout_png.py build/extracted/gf_core.gds docs/gf_core.png 1200
+
+# The drawn pixel and the adjacent-pixel pair: each one's sign-off, the pair's transient frame at
+# tt (outside CI), and a picture of the pair
+pixel: build
+	@set -o pipefail; for c in gf_pixel gf_pixel_pair; do signoff run signoff/$$c.toml | tail -n 1 || exit 1; done
+	signoff sim sweeps/pair_frame.toml pair_frame --corner tt --out build/pair_frame
+	signoff extract signoff/gf_pixel_pair.toml gf_pixel_pair
+	$(PYTHON_EXE) scripts/layout_png.py build/extracted/gf_pixel_pair.gds docs/gf_pixel_pair.png 900
 
 # The real-number model: block runs at CORNER give its parameters (build/model/CORNER/params.txt),
 # then a transistor frame and the model on the same charges; prints each parameter with its run.

@@ -1,13 +1,10 @@
 * gf_channel: one channel, pixel to ADC; wire loads are estimates where nothing is drawn yet.
 .include spice/gf_core.spice
 
-* gf_front: the pixel (reset, source follower, column sink, clamp capacitor and switch) with
-* its column line and X wiring
+* gf_front: the pixel (drawn) and X's line to the accumulator
 .subckt gf_front VDD VSS SN VRST RSTB COL VBN X CLAMP VCM
 xpix VDD VSS SN VRST RSTB COL VBN X CLAMP VCM gf_pixel
-* column line from the pixel to the clamp capacitor, ~200 um
-cw_col COL VSS 20f
-* X, clamp capacitor to the accumulator's S1 switch, ~30 um
+* X, the pixel's pin to the accumulator's S1 switch, ~30 um: an estimate until the macro is drawn
 cw_x X VSS 3f
 .ends gf_front
 

@@ -6,28 +6,31 @@ into a differential voltage by switched-capacitor correlated multiple sampling (
 capacitor stores the source-follower level at frame start, a charge-domain accumulator adds eight
 samples after the hit and subtracts eight before it (each taken as the change from the clamp, so
 the pedestal never accumulates), and a flip-around stage hands the ADC one differential value per
-event. It has a power-down pin and a defined wake-up, so the host can gate idle columns. Its
-accumulator core (gf_acc, OTA #1 and its CMFB) is drawn in Magic and signed off extracted.
+event. It has a power-down pin and a defined wake-up, so the host can gate idle columns. The
+pixel, with its bond pad for the diode tier, and the accumulator core (gf_acc, OTA #1 and its
+CMFB) are drawn in Magic and signed off extracted; two drawn pixels side by side bound the
+coupling from a neighbour.
 
 ## Block diagram
 
 ```
  HV (VRST + 18 V)
    |  sensor (bench model): linearly graded junction, 10.4 fF at 18 V; holes: SN rises
-   SN --+------------------------------------+
-        | gf_pixel                           |
- VRST --[reset pfet, RSTB; n-well on VRST]   |
+   SN (4 um bond pad, metal 5) ------------------+
+        | gf_pixel                        [drawn] |
+ VRST --[reset pfet, RSTB; n-well on VRST]        |
         +--|source follower nfet|-- COL --[sink nfet, held VBN] -- 6 pF column band limit
                        COL --||Ccl 4 pF||-- X --[clamp TG, CLAMP]-- VCMI
  VCM --[gf_vcm: lvt nfets gated by VDD]-- VCMI (2 pF): no VCM on a p+ junction before VDD
-   X --> gf_acc: S1 samples X on Cs (250 fF) against VCMI, the VCMI side opening first
-         (bottom plate); S2 floats Cs across the summing nodes, SGN swaps its plates (before:
-         subtract, after: add) and chops OTA #1; Cf 300 fF a side, ARST resets it
+   X --> gf_acc: PRST ties both plates of Cs (250 fF) to VCMI, then S1 samples X on Cs against
+         VCMI, the VCMI side opening first (bottom plate); S2 floats Cs across the summing
+         nodes, SGN swaps its plates (before: subtract, after: add) and chops OTA #1;
+         Cf 300 fF a side, ARST resets it
          --> gf_ota #1 (folded cascode, 1.5 pF loads) + gf_cmfb #1      [= gf_core, drawn]
-   ACCP/ACCN --> gf_fa: flip-around track-and-hold (Ch 500 fF a side)
+   ACCP/ACCN --> gf_fa: flip-around track-and-hold (Ch 500 fF a side), parked in PD
          --> gf_ota #2 + gf_cmfb #2 --> OUTP/OUTN, each into the ADC's 1 pF
    gf_bias (beta multiplier, start-up, PD) --> VBN VBP VCN VCP to all of the above
-   gf_seq (SystemVerilog, 16 MHz) --> RSTB CLAMP ARST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD; READY VALID
+   gf_seq (SystemVerilog, 16 MHz) --> RSTB CLAMP ARST PRST S1 S2 SGN CA1 CA2 CB1 CB2 FTRK FHLD; READY VALID
 ```
 
 Frame (21.19 us, one event): reset 2 us (S1 on: Cs emptied), clamp 1 us, release, 8 samples

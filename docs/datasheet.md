@@ -48,7 +48,7 @@ W = sum over the eight after-samples of (1 - k)^(i - 1).
 | VRST | reference in | reset level, 1.3 V from the host |
 | VCM | reference in | output common mode, VDD / 2 from the host |
 | PD | in | power-down, active high, asynchronous |
-| RSTB, CLAMP, ARST, S1, S2, SGN | in | pixel reset (low), clamp, accumulator reset, sample, transfer, chopper sign |
+| RSTB, CLAMP, ARST, PRST, S1, S2, SGN | in | pixel reset (low), clamp, accumulator reset, plate reset, sample, transfer, chopper sign |
 | CA1, CA2, CB1, CB2 | in | refresh phases of CMFB #1 and #2 |
 | FTRK, FHLD | in | flip-around track and hold |
 | OUTP, OUTN | analog out | differential output, into up to 1 pF each |
@@ -85,7 +85,7 @@ and READY falls on it. A frame is 338 ticks; with START held high frames follow 
 | reset | 0 to 31 | RSTB = 0, CLAMP = 1, ARST = 1, S1 = 1 (Cs emptied against the clamped X) |
 | clamp | 32 to 47 | RSTB = 1, CLAMP = 1, ARST = 1 |
 | release | 48, 49 | CLAMP falls at 48, ARST at 49 |
-| before, 8 samples | 50 to 177 | sample tick j = (t - 50) mod 16: S1 at j = 0 to 6, S2 at j = 8 to 14, SGN = 0 |
+| before, 8 samples | 50 to 177 | sample tick j = (t - 50) mod 16: PRST at j = 0, S1 at j = 2 to 6, S2 at j = 8 to 14, SGN = 0 |
 | hit | 178 to 193 | SGN rises at 178 and stays high; the event arrives here |
 | after, 8 samples | 194 to 321 | as before, SGN = 1 |
 | output | 322 to 337 | FTRK 322 to 329; FHLD from 331 until the next frame's tick 321 |
@@ -97,13 +97,15 @@ frame (phase 1 at t = 1 mod 4, phase 2 at t = 3 mod 4). CMFB #1 refreshes in res
 to tick 43 and at j = 1 and 3 of each sample, never within 4 ticks of S2 falling, and free-runs
 outside frames. CMFB #2 refreshes once while FTRK is high (ticks 322 and 324), is frozen under FHLD
 while VALID is high, and free-runs from the tick after VALID falls until the next frame's tick 321.
-The bottom-plate order within S1 (the VCM side of Cs opening first) is made inside gf_acc by a
-local delay of 6.8 to 14.5 ns (drawn).
+PRST ties both plates of Cs to VCM for one tick before each S1, so plate A meets the floating X at
+VCM and each sample takes exactly k (V_X - VCM) from it. The bottom-plate order within S1 (the VCM
+side of Cs opening first) is made inside gf_acc by a local delay of a few nanoseconds.
 
 ## Power-down and wake-up
 
 PD high, or rst_n low, forces the safe state at once, between clock edges: the pixel in reset,
-CLAMP and ARST on, S1, S2, SGN, the refresh phases, FTRK and FHLD off, READY and VALID low. The
+CLAMP and ARST on, FHLD on (the flip-around holds its parked level, so OTA #2 never runs open
+loop), PRST, S1, S2, SGN, the refresh phases and FTRK off, READY and VALID low. The
 bias nodes are clamped and the supply current is leakage only. On release a two-flop synchroniser
 restarts the sequencer; READY rises on the 79th clock edge after PD falls (at most 4.94 us), so a
 START pulsed for one clock 5.00 us after PD falls starts a frame. The refresh phases free-run

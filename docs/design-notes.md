@@ -272,3 +272,30 @@ Each design failure met while building, with its cause and its fix. Newest last.
     catch of it stands in the earlier CI runs (54.6 to 56.6 uV/e). The noise bench no longer
     gives the model its Cs and Cf: a capacitor block does (model/caps.spice, the same 302.9 and
     324.5 fF at tt).
+
+## Plate reset, the drawn pixel and the pair
+37. **acc_steps: plate A reset by a tick of its own (design review R18).** The cause found in note
+    29 needed plate A at VCM when it meets X. A window inside the bottom-plate delay would have
+    been a few gate delays, too short for Ron (Cs + Cp) of 2 to 5 ns. gf_seq now gives PRST at
+    tick 0 of every sample, a tick with both low, then S1 at ticks 2 to 6 (X keeps five ticks);
+    PRST closes two TGs, plate A and plate B to VCM, sized as the S2 TGs so that their channel
+    charges about cancel. On the schematic core at tt acc_steps went from 0.16 to 0.12 %
+    (`signoff sim signoff/channel.toml acc_steps --corner tt --schematic`). The noise bench adds
+    the reset's kT/Cs as a line: k sqrt(kT/Cs) on X at each S1, carried by every later sample,
+    1.70 e at tt on the schematic (`signoff sim ... noise --corner tt --schematic`).
+38. **The SN pad is 4 um, not 5.** The first drawn pixel, with a 5 um pad and its via stack
+    beside it, put 2.23 fF on SN (8.30 fF extracted against 6.07 fF schematic at tt, pixel bench
+    with COL held, every capacitance counted whole), over the 2 fF budget. Scratch extractions
+    of the same cell gave 2.15 fF at a 5 um pad, 2.04 fF at 4.5 um and 1.92 fF at 4 um, with the
+    metal-5 tab to the via stack cut from 2.2 to 1.3 um. Of the rest, 0.32 fF is the reset pfet's
+    drain and 0.39 fF the follower's gate contact, which any layout has. The pad is now 4 x 4 um
+    of metal 5 with a 3 x 3 um opening, the smallest that a fine-pitch hybrid bond takes (the
+    kit's rules alone allow 2 um), over bare substrate.
+39. **gf_acc's switch bench measured S1 alone.** Its worst-of comparisons were written
+    `let r = a * (a >= b) + b * (a < b)`, and ngspice's control language takes `<` and `>` in a
+    `let` line as redirection: the line did nothing, with no message, and `ron_cs_kohm` was S1A's
+    alone (16.5 kOhm at ss_cold, which note 28 took as set by S1). Written with `ge` and `lt`,
+    the Cs path reads 58.7 kOhm at ss_cold, set by the S2 TGs, whose pfets note 28 cut to
+    0.42/0.35 for charge balance; the own rows `switch_ron_acc` and `acc_switch_alone` (20 kOhm,
+    architecture 4.7) miss there. bench/switch.spice had the same two lines. `if a > b` is read
+    as a comparison; only `let` is hit.
