@@ -99,8 +99,12 @@ let ped_settled_mv = vd[1]*1e3
 let tr2 = v(tcm)[0]
 meas tran tft1 when v(ftrk)=0.8 rise=1
 meas tran tft4 when v(ftrk)=0.8 rise=4
-let held = ((time gt 27e-6) * (time lt tft1) + (time gt tr2) * (time lt tft4)) gt 0
-let wake_out_mv = vecmax(abs(vdo) * held)*1e3
+let wake_out_up_mv = vecmax(abs(vdo) * (time gt 27e-6) * (time lt tft1))*1e3
+let wake_out_cut_mv = vecmax(abs(vdo) * (time gt tr2) * (time lt tft4))*1e3
+let wake_out_mv = wake_out_up_mv
+if wake_out_cut_mv > wake_out_up_mv
+  let wake_out_mv = wake_out_cut_mv
+end
 echo "i_vcm_peak_ua = $&i_vcm_peak_ua"
 echo "i_vrst_peak_ua = $&i_vrst_peak_ua"
 echo "i_ref_peak_ua = $&i_ref_peak_ua"
@@ -112,6 +116,8 @@ echo "idle_gain_err_pct = $&idle_gain_err_pct"
 echo "idle_cm_mv = $&idle_cm_mv"
 echo "ped_wake_mv = $&ped_wake_mv"
 echo "ped_settled_mv = $&ped_settled_mv"
+echo "wake_out_up_mv = $&wake_out_up_mv"
+echo "wake_out_cut_mv = $&wake_out_cut_mv"
 echo "wake_out_mv = $&wake_out_mv"
 echo "start_taken = $&start_taken"
 echo "hit_in_slot = $&hit_in_slot"

@@ -252,3 +252,26 @@ C {devices/lab_pin.sym} 920 1830 0 1 {name=l177 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l178 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 920 1770 0 1 {name=l179 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l180 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=MPKIPn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l401 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l402 sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l403 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {MPKIPn: OTA #2's inputs parked too, so Ch
+is emptied in PD and the flip-around, held by
+FHLD from PD release, starts from zero} 1140 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1800 0 0 {name=MPKIPp L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1830 0 1 {name=l405 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=l406 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1520 1770 0 1 {name=l407 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1520 1800 0 1 {name=l408 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1800 0 0 {name=MPKINn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1770 0 1 {name=l409 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l410 sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=l411 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=l412 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1800 0 0 {name=MPKINp L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1830 0 1 {name=l413 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=l414 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2120 1770 0 1 {name=l415 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 2120 1800 0 1 {name=l416 sig_type=std_logic lab=VDD}

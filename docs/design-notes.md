@@ -299,3 +299,12 @@ Each design failure met while building, with its cause and its fix. Newest last.
     0.42/0.35 for charge balance; the own rows `switch_ron_acc` and `acc_switch_alone` (20 kOhm,
     architecture 4.7) miss there. bench/switch.spice had the same two lines. `if a > b` is read
     as a comparison; only `let` is hit.
+40. **The outputs after a wake held the last event, not the parked level.** With FHLD held high
+    in gf_seq's reset state (so OTA #2 no longer runs open loop from PD release to the first
+    FTRK, where the outputs had drifted to 1.31 and 0.37 V at ss_cold), the wakeup bench still
+    read 215 mV between OUTP and OUTN after the mid-frame power-down: Ch kept the 2000 e frame's
+    charge through PD, since only the outputs were parked and OTA #2's inputs floated, and hold
+    brought it back. Fix: gf_fa parks OTA #2's inputs at VCM in PD as well (two more small TGs),
+    so Ch is emptied. Own row `wake_out`, the largest abs(OUTP - OUTN) from each PD release to the
+    next FTRK: 0.39 mV at ss_cold (`signoff sim signoff/channel.toml wakeup --corner ss_cold
+    --schematic`), against 215 mV without the input park.
