@@ -13,7 +13,7 @@ proc slurp {path} {
 
 # [[spec]] rows of the configurations: name -> {min max unit}
 set spec [dict create]
-foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.toml} {
+foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.toml signoff/gf_pixel.toml signoff/gf_pixel_pair.toml} {
     set name ""
     foreach line [split [slurp $toml] \n] {
         if {[string match {\[\[*} $line]} { set name ""; set inspec [string match {\[\[spec\]\]*} $line]; continue }
@@ -27,7 +27,7 @@ foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.t
 
 # values.csv: row,where,value,unit,netlist
 set vals [dict create]
-foreach cfg {channel gf_core} {
+foreach cfg {channel gf_core gf_pixel gf_pixel_pair} {
     set csv $out/$cfg/spec/values.csv
     foreach line [lrange [split [string trim [slurp $csv]] \n] 1 end] {
         lassign [csv::split $line] row where value
@@ -56,13 +56,13 @@ proc limit {row} {
 
 # parameter, row, netlist
 set table {
-    {"conversion gain, differential" gain "core extracted"}
-    {"gain mismatch, sigma/mean (10 samples, tt)" gain_sigma "core extracted"}
-    {"INL, 100 to 3000 e, of 3000 e" inl "core extracted"}
-    {"input-referred noise, estimate" noise "core extracted"}
-    {"active power" power "core extracted"}
-    {"power-down current" pd_current "core extracted"}
-    {"wake-up: frame 5 us after PD release, gain error" wakeup "core extracted"}
+    {"conversion gain, differential" gain "pixel, core extracted"}
+    {"gain mismatch, sigma/mean (10 samples, tt)" gain_sigma "pixel, core extracted"}
+    {"INL, 100 to 3000 e, of 3000 e" inl "pixel, core extracted"}
+    {"input-referred noise, estimate" noise "pixel, core extracted"}
+    {"active power" power "pixel, core extracted"}
+    {"power-down current" pd_current "pixel, core extracted"}
+    {"wake-up: frame 5 us after PD release, gain error" wakeup "pixel, core extracted"}
     {"bias start-up, to 1 % of settled current" startup "schematic"}
     {"OTA #1 phase margin, DM, accumulate phase" pm_acc "core extracted"}
     {"OTA #1 phase margin, CM" pm_acc_cm "core extracted"}
@@ -76,9 +76,12 @@ set table {
     {"switch Ron, Cs path" switch_ron_acc "extracted"}
     {"leakage drift over a frame, X and Ch" switch_drift "schematic"}
     {"leakage drift over a frame, summing nodes" switch_drift_sum "extracted"}
-    {"frame after 10 us idle, 2 nA from CMFB #2, gain error" idle_gain "core extracted"}
-    {"frame after a mid-frame PD, gain error" pd_midframe "core extracted"}
-    {"reference current while supplies come up" ref_current "core extracted"}
+    {"frame after 10 us idle, 2 nA from CMFB #2, gain error" idle_gain "pixel, core extracted"}
+    {"frame after a mid-frame PD, gain error" pd_midframe "pixel, core extracted"}
+    {"reference current while supplies come up" ref_current "pixel, core extracted"}
+    {"outputs from PD release to the first FTRK, abs(OUTP - OUTN)" wake_out "pixel, core extracted"}
+    {"SN's whole capacitance, pixel alone" pixel_sn_cap "pixel extracted"}
+    {"coupling from a 3000 e neighbour, at X" pair_coupling "pair extracted"}
     {"accumulator steps against the droop law" acc_steps "core extracted"}
     {"model gain" model_gain "model"}
     {"model against transistors, gain" model "model"}
@@ -132,6 +135,7 @@ set lines {
     {ktc_cs_e "Cs kT/C, 16 samples"}
     {ota1_fa_e "OTA #1 at the flip-around's sampling"}
     {clamp_residue_e "clamp and reset residue"}
+    {ktc_prst_e "plate reset kT/Cs"}
     {ktc_arst_e "ARST kT/Cf"}
     {ktc_fa_e "flip-around kT/Ch"}
     {ota2_e "OTA #2"}

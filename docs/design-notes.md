@@ -308,3 +308,19 @@ Each design failure met while building, with its cause and its fix. Newest last.
     so Ch is emptied. Own row `wake_out`, the largest abs(OUTP - OUTN) from each PD release to the
     next FTRK: 0.39 mV at ss_cold (`signoff sim signoff/channel.toml wakeup --corner ss_cold
     --schematic`), against 215 mV without the input park.
+41. **The drawn pixel took 13 % of the gain.** With gf_pixel extracted (its SN 1.9 fF heavier,
+    mostly to VSS, so not bootstrapped) the frame's gain at ss_hot fell from 109.2 to 95.6 uV/e
+    (`signoff sim signoff/channel.toml frame --corner ss_hot`, core and pixel extracted), 6 %
+    over the 90 uV/e floor. Cf was left at six units a side: with five the gain would rise by a
+    fifth, and 3000 e would take the accumulator past the +-0.3 V over which OTA #1 keeps its
+    66 dB, for a margin that the corners do not ask for.
+42. **Two pads side by side coupled 119 e.** The first drawn pixel had its pad 1.8 um from the
+    cell's left edge, and the pair mirrored about that edge put the two pads 3.6 um apart: 152 aF
+    between them (Magic), 119 e at X for a 3000 e neighbour against the 3 e bar, at every corner
+    (`signoff run signoff/gf_pixel_pair.toml`); a transient frame on that pair read 119.9 e
+    against the .ac bench's 119.4 e at tt. No screen fits between abutted pads at metal 5's
+    1.6 um spacing, and a grounded ring inside the pixel would cost about 0.3 fF a side on SN.
+    Fix: the pad is centred on the pixel's width, away from every edge, so any floorplan keeps
+    neighbouring pads a pitch apart (46.4 um edge to edge in the pair). The plan's 14 aF for
+    3 e also proved generous: with COL on its own follower, SN's effective capacitance from the
+    neighbour's side reads 3.8 fF, so 3 e is about 4 aF onto SN.
