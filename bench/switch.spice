@@ -72,9 +72,10 @@ let ifa = abs(i(vf_ap))
 let r_trk = (v(f_accp) - v(xf.hp)) / ifa / 1e3
 let r_hld = (v(xf.hp) - v(f_outp)) / ifa / 1e3
 let r_ug = 10m / abs(i(vf_in)) / 1e3
+* compare with ge and lt, since ngspice reads < as an input redirection and skips the line
 let r_ch = r_trk
-let r_ch = r_ch * (r_ch >= r_hld) + r_hld * (r_ch < r_hld)
-let r_ch = r_ch * (r_ch >= r_ug) + r_ug * (r_ch < r_ug)
+let r_ch = r_ch * (r_ch ge r_hld) + r_hld * (r_ch lt r_hld)
+let r_ch = r_ch * (r_ch ge r_ug) + r_ug * (r_ch lt r_ug)
 let r_park = 10m / abs(i(vk_op)) / 1e3
 * CMFB: half of the two equal TGs in series
 let r_cmfb = 0.5 * 10m / abs(i(vc_op)) / 1e3

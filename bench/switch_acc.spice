@@ -2,7 +2,8 @@
 * Ron = drop across each TG / current in its path (far end at V + 10 mV, near end at V).
 *   cs    S1 = S2 = 1, SGN = 0 and 1: X and VCM through S1, a plate and S2 to SUMx and the chopper
 *   loop  ARST = 1, SGN = 0 and 1: output chopper, ARST, input chopper (OTA #1's loops)
-*   prst  PRST = S2 = 1, SGN = 0: OINP through the input chopper, S2 and plate A's reset TG to VCM
+*   prst  PRST = S2 = 1, SGN = 0: VCM through each plate's reset TG, S2 and the input chopper to OINx;
+*         the drop is taken across the reset TG alone
 * SUM leakage: S1 = 1, S2 = ARST = 0, OTA outputs at V, summing nodes held at VCM; drift on Cf.
 
 Vdd vdd 0 {vdd}
@@ -44,7 +45,7 @@ Vr1_op nvd r1_ooutp 0
 Vr1_on nvd r1_ooutn 0
 Vr1_ip r1_oinp nv 0
 Vr1_in r1_oinn nv 0
-* Plate reset, SGN = 0: VCM -> MPRA -> pa -> MS20A -> SUMP -> MCI0P -> OINP (and pb through MPRB to OINN)
+* Plate reset, SGN = 0: VCM -> MPRA -> pa -> MS20A -> SUMP -> MCI0P -> OINP; VCM -> MPRB -> pb -> MS20B -> SUMN -> MCI0N -> OINN
 Xp0 vdd 0 nv p0_vcm p0_accp p0_accn p0_oinp p0_oinn p0_ooutp p0_ooutn off on off off on gf_acc
 Vp0_m nvd p0_vcm 0
 Vp0_ip p0_oinp nv 0
@@ -99,9 +100,12 @@ let r_loop = r_loop * (r_loop ge r_rs0) + r_rs0 * (r_loop lt r_rs0)
 let r_loop = r_loop * (r_loop ge r_ci0) + r_ci0 * (r_loop lt r_ci0)
 let r_loop = r_loop * (r_loop ge r_co1) + r_co1 * (r_loop lt r_co1)
 let r_loop = r_loop * (r_loop ge r_ci1) + r_ci1 * (r_loop lt r_ci1)
-* plate reset, end to end
-let ip0 = abs(i(vp0_ip))
-let r_prst = (v(p0_vcm) - v(p0_oinp)) / ip0 / 1e3
+* plate reset TGs alone
+let ip0a = abs(i(vp0_ip))
+let ip0b = abs(i(vp0_in))
+let r_pra = (v(p0_vcm) - v(xp0.pa)) / ip0a / 1e3
+let r_prb = (v(p0_vcm) - v(xp0.pb)) / ip0b / 1e3
+let r_prst = r_pra * (r_pra ge r_prb) + r_prb * (r_pra lt r_prb)
 let ron_cs_kohm = vecmax(r_cs)
 let ron_loop_kohm = vecmax(r_loop)
 let ron_prst_kohm = vecmax(r_prst)

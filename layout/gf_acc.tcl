@@ -148,18 +148,18 @@ proc build {} {
     # ---- TGs: name {left right} n-gate p-gate nW pW
     set tgl {
         S1A  {X pa}        s1dx s1bx 1 2
-        PRA  {pa VCM}      prd  prb  1 0.42
+        PRA  {pa VCM}      prd  prb  3.5 1.5
         S1B  {VCM pb}      s1d  s1b  1 2
-        PRB  {pb VCM}      prd  prb  1 0.42
+        PRB  {pb VCM}      prd  prb  3.5 1.5
         CO1P {OOUTP ACCP}  sgd  sgb  2 4
         CO0P {OOUTN ACCP}  sgb  sgd  2 4
         CI1P {OINN SUMP}   sgd  sgb  2 4
         CI0P {OINP SUMP}   sgb  sgd  2 4
         RSP  {ACCP SUMP}   ard  arb  2 4
-        S21B {SUMP pb}     t1d  t1b  1 0.42
-        S20A {SUMP pa}     t0d  t0b  1 0.42
-        S21A {pa SUMN}     t1d  t1b  1 0.42
-        S20B {pb SUMN}     t0d  t0b  1 0.42
+        S21B {SUMP pb}     t1d  t1b  1 2
+        S20A {SUMP pa}     t0d  t0b  1 2
+        S21A {pa SUMN}     t1d  t1b  1 2
+        S20B {pb SUMN}     t0d  t0b  1 2
         RSN  {SUMN ACCN}   ard  arb  2 4
         CI0N {SUMN OINN}   sgb  sgd  2 4
         CI1N {SUMN OINP}   sgd  sgb  2 4
@@ -301,7 +301,8 @@ proc build {} {
     foreach {nm nets gn gp wn wp} $tgl {
         set x [dict get $tx $nm]
         set pg [mos M${nm}p $pl $wp 0.35 1 $x $yPb]
-        set ng [mos M${nm}n $nl $wn 0.15 0 $x $yNt]
+        # An nfet over 2 um grows up into the middle channel, which holds only metal2 over it.
+        set ng [mos M${nm}n $nl $wn 0.15 0 $x [expr {$yNt + max(0.0, $wn - 2.0)}]]
         foreach net $nets s {-1 1} {
             set x0 [expr {$x + $s * 0.105}]
             set x1 [expr {$x + $s * 0.435}]

@@ -228,11 +228,11 @@ C {devices/lab_pin.sym} 320 1770 0 1 {name=l177 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l178 sig_type=std_logic lab=t0d}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l179 sig_type=std_logic lab=SUMP}
 C {devices/lab_pin.sym} 320 1800 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {MS20Ap: S2 pfets 0.42/0.35, gate area of the
-nfets': their channel charges about cancel at S2's opening;
-with 2.0 the net charge, turned differential by
-OTA #1, bent acc_steps 2.2 % (design notes)} 440 1870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MS20Ap L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MS20An: S2 TGs as S1's, lvt 1.0/0.15 + 2.0/0.35:
+about 16 kOhm at ss_cold over VCM +-0.3 V. With
+PRST each sample, equal gate areas (3.5 + 1.5)
+bent acc_steps to 1.85 % at tt (design notes)} 440 1870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MS20Ap L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1830 0 1 {name=l181 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l182 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 620 1770 0 1 {name=l183 sig_type=std_logic lab=SUMP}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 920 1770 0 1 {name=l185 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l186 sig_type=std_logic lab=t0d}
 C {devices/lab_pin.sym} 920 1830 0 1 {name=l187 sig_type=std_logic lab=SUMN}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MS20Bp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MS20Bp L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=l189 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l190 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l191 sig_type=std_logic lab=SUMN}
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 1520 1770 0 1 {name=l193 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=l194 sig_type=std_logic lab=t1d}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=l195 sig_type=std_logic lab=SUMN}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MS21Ap L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MS21Ap L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1830 0 1 {name=l197 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1780 1800 0 0 {name=l198 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 1820 1770 0 1 {name=l199 sig_type=std_logic lab=SUMN}
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 2120 1770 0 1 {name=l201 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=l202 sig_type=std_logic lab=t1d}
 C {devices/lab_pin.sym} 2120 1830 0 1 {name=l203 sig_type=std_logic lab=SUMP}
 C {devices/lab_pin.sym} 2120 1800 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MS21Bp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MS21Bp L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l205 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l206 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l207 sig_type=std_logic lab=SUMP}
@@ -455,26 +455,26 @@ C {devices/lab_pin.sym} 1220 3330 0 1 {name=l413 sig_type=std_logic lab=prd}
 C {devices/lab_pin.sym} 1180 3300 0 0 {name=l414 sig_type=std_logic lab=prb}
 C {devices/lab_pin.sym} 1220 3270 0 1 {name=l415 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 3300 0 1 {name=l416 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3300 0 0 {name=MPRAn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3300 0 0 {name=MPRAn L=0.15 W=3.5 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3270 0 1 {name=l417 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1480 3300 0 0 {name=l418 sig_type=std_logic lab=prd}
 C {devices/lab_pin.sym} 1520 3330 0 1 {name=l419 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1520 3300 0 1 {name=l420 sig_type=std_logic lab=VSS}
-T {MPRAn: plate reset TGs, sized as S2's: the
-channel charges about cancel, so plate A meets X at
-VCM each S1; 5 Ron (Cs + Cp) is a few ns, the PRST
-tick 62.5 ns} 1440 3370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 3300 0 0 {name=MPRAp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MPRAn: plate reset TGs, equal gate areas (charges
+about cancel), so plate A meets X at VCM each S1;
+5 (Ron A + Ron B) Cs is at most 42 ns at ss_cold,
+inside the 62.5 ns PRST tick} 1440 3370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 3300 0 0 {name=MPRAp L=0.35 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 3330 0 1 {name=l421 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1780 3300 0 0 {name=l422 sig_type=std_logic lab=prb}
 C {devices/lab_pin.sym} 1820 3270 0 1 {name=l423 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1820 3300 0 1 {name=l424 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3300 0 0 {name=MPRBn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3300 0 0 {name=MPRBn L=0.15 W=3.5 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 3270 0 1 {name=l425 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2080 3300 0 0 {name=l426 sig_type=std_logic lab=prd}
 C {devices/lab_pin.sym} 2120 3330 0 1 {name=l427 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 2120 3300 0 1 {name=l428 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=MPRBp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3600 0 0 {name=MPRBp L=0.35 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3630 0 1 {name=l429 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -20 3600 0 0 {name=l430 sig_type=std_logic lab=prb}
 C {devices/lab_pin.sym} 20 3570 0 1 {name=l431 sig_type=std_logic lab=VCM}

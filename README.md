@@ -130,7 +130,8 @@ is signed off** (`SIGNOFF OPEN` means that all that fails is on the pending list
 
 Also: `make netlist` (xschem leaves to SPICE), `make layout` (the Magic Tcl scripts), `make core`
 (each drawn cell's sign-off, then the noise, loop and step benches on the extracted core at
-`CORNER`, and the picture above), `make corners` (every bench at every corner), `make mc` (the
+`CORNER`, and the picture above), `make pixel` (the pixel's and the pair's sign-off, the pair's
+transient frame at tt, and the pair's picture), `make corners` (every bench at every corner), `make mc` (the
 benches that matching moves, 10 fixed-seed samples at tt: `docs/mismatch.md`), `make crossings`
 (each block's shortest bench at the supply, temperature and passive crossings:
 `docs/crossings.md`).
@@ -150,16 +151,17 @@ figure and reason in [`signoff/pending`](signoff/pending); CI prints it.
 | where | what |
 |---|---|
 | `xschem/` | the leaf cells: gf_pixel, gf_bias, gf_ota, gf_cmfb, gf_acc, gf_fa (schematic and symbol) |
-| `spice/` | the levels above, hand-written: gf_core (accumulator, OTA #1, CMFB #1), gf_channel (with gf_front, gf_out, gf_vcm) |
-| `layout/` | one Magic Tcl script a drawn cell (gf_ota, gf_cmfb, gf_acc) and `gf_core.tcl`, which draws them in one session and wires them |
+| `spice/` | the levels above, hand-written: gf_core (accumulator, OTA #1, CMFB #1), gf_channel (with gf_front, gf_out, gf_vcm), gf_pixel_pair |
+| `layout/` | one Magic Tcl script a drawn cell (gf_ota, gf_cmfb, gf_acc, gf_pixel), `gf_core.tcl`, which draws the first three in one session and wires them, and `gf_pixel_pair.tcl` |
 | `rtl/` | gf_seq, the frame sequencer, and its d_cosim wrapper |
 | `model/` | `gf_channel_model.sv`, the real-number model; `tb_model.sv`, gf_seq driving it; the block decks whose runs give its parameters (`pixel`, `acc`, `fa`) |
 | `tb/` | gf_seq's self-checking bench around the model, and its Icarus reset test |
 | `flow/` | gf_seq through OpenROAD-flow-scripts (sky130hd): `run.tcl`, the design's `config.mk`, SDC and per-corner timing session |
 | `bench/` | one ngspice deck a figure family; `fixture.spice`, `seq.spice`, `sensor.spice`, `timing.spice`, `bias.spice` (bench bias for the drawn cells' own configurations) |
-| `signoff/` | `channel.toml` (the whole channel, kind models), one kind-analog configuration a drawn cell, the locked `channel.limits.toml`, `pending` |
-| `sweeps/` | `crossings.toml`: the passive-against-transistor corners, kept outside `signoff/` (CI runs every configuration there) |
+| `signoff/` | `channel.toml` (the whole channel, kind models), one kind-analog configuration a drawn cell and one for the pixel pair, the locked `channel.limits.toml`, `pending` |
+| `sweeps/` | `crossings.toml` (the passive-against-transistor corners) and `pair_frame.toml` (the pair's transient frame), kept outside `signoff/` (CI runs every configuration there) |
 | `tests/faults/` | planted design slips, each a patch that a sign-off fault entry applies to a copy |
 | `tests/cases/` | inputs the project writes: the model's first parameter file (tt) and the gain run's events |
 | `scripts/` | `run_signoff.tcl` (what `make test` calls; ends with `N passed, N failed`), `model.tcl` (the model's command bench), `model_run.tcl`, `spectrum.tcl`, `weights.tcl`, `seq_bench.tcl`, `seq_reset.tcl`, `crossings.tcl`, `mismatch.tcl`, `datasheet.tcl` and `plots.tcl` with their gnuplot scripts, `layout_png.py` |
-| `docs/` | `datasheet.md`, `review.md` (design-review findings and the runs that show them), `design-notes.md`, `crossings.md` and `mismatch.md` (generated), the plots (`transfer`, `noise`, `wakeup`, `spectrum`, `weights`, `gf_core`) |
+| `docs/` | `datasheet.md`, `design-notes.md`, `crossings.md` and `mismatch.md` (generated), the plots (`transfer`, `noise`, `wakeup`, `spectrum`, `weights`, `gf_core`, `gf_pixel_pair`) |
+| `doc/` | `design_review.rst`: each design-review finding, its severity, its fix and the run that covers it |

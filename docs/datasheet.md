@@ -124,9 +124,11 @@ frame within 0.24 % of a settled one, since S1 empties Cs in every frame's reset
 ## Electrical characteristics
 
 The channel's rows run in ngspice with every analog block on transistors and gf_seq in the loop
-(Icarus through d_cosim). "Core extracted": gf_core (gf_acc, OTA #1, CMFB #1) and OTA #2 with
-CMFB #2 run from their Magic extraction (capacitance only), the pixel, the bias and the
-flip-around switches as schematics. "Model": the real-number model with its parameters from block
+(Icarus through d_cosim). "Pixel, core extracted": the pixel (with its bond pad), gf_core
+(gf_acc, OTA #1, CMFB #1) and OTA #2 with CMFB #2 run from their Magic extraction (capacitance
+only), the bias and the flip-around switches as schematics. The noise bench runs the drawn pixel
+too, so its front-end line covers the pad and the pixel's wiring, beyond what the noise row of the
+specification asks (a schematic front end). "Model": the real-number model with its parameters from block
 runs at the same corner. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_hot (1.98 V, 85 C).
 
@@ -216,6 +218,27 @@ The real-number model's parameters, from the model bench's block runs at each co
 | ped_fa_mv | -0.0057 | -0.0053 | -0.0061 | -0.0034 | flip-around block: output at zero input |
 | noise_e | 16.21 | 16.17 | 18.41 | 17.52 | noise bench, estimate |
 <!-- end table -->
+
+## The pixel and its neighbour
+
+The sense node is a 4 x 4 um metal-5 pad with a 3 x 3 um passivation opening for the diode
+tier's bond, centred on the pixel's width and over bare substrate. The reset pfet and the source
+follower sit beside it, so SN's route is a short metal-5 tab and one via stack. The drawn SN adds
+1.9 fF to the schematic's devices, every capacitance counted whole (the pixel bench holds COL at
+AC ground, so no bootstrapping hides any of it); with the bench sensor's 10.4 fF the node is the
+main term of the gain, and the follower's and sink's noise is referred to it.
+
+Two pixels mirrored about the edge along which their X and COL lines run to the cores are the
+closest any array floorplan puts a neighbour's moving nets. With a 3000 e hit in the neighbour
+and none here, this pixel's X moves by the equivalent of 0.018 to 0.024 e (0.011 e of it through
+SN), from `.ac` on the extracted pair (`signoff/gf_pixel_pair.toml`), against a bar of 3 e. A
+planted slip that leads the neighbour's COL up beside this pad on metal 5 at minimum spacing reads
+119 to 131 e, so the extraction does see couplings of an attofarad there. A transient frame on the
+pair at tt (`make pixel`) resolves about 3 e at its tolerance and reads zero; on an earlier
+drawing whose pads sat side by side it read 119.9 e against the `.ac` bench's 119.4 e.
+
+![two pixels mirrored about their shared edge: the pads at the top, Ccl and the column band limit
+below, the clamp switches and the pins at the bottom](gf_pixel_pair.png)
 
 ## Event weights outside the hit slot
 

@@ -324,3 +324,14 @@ Each design failure met while building, with its cause and its fix. Newest last.
     neighbouring pads a pitch apart (46.4 um edge to edge in the pair). The plan's 14 aF for
     3 e also proved generous: with COL on its own follower, SN's effective capacitance from the
     neighbour's side reads 3.8 fF, so 3 e is about 4 aF onto SN.
+43. **S2's switches with the plate reset in.** After note 39, S2 was the Cs path's worst switch
+    (58.7 kOhm at ss_cold against the plan's 20). Equal-gate-area TGs that meet 20 kOhm
+    (3/1.29 and 3.5/1.5, nfet/pfet W) took acc_steps at tt to 1.35 and 1.85 % on the extracted
+    core; smaller unequal ones read 0.39 to 1.12 %, and S2 at S1's own size (1.0/0.15 + 2.0/0.35)
+    0.61 to 0.69 % at the four corners, with S2 at about 16 kOhm at ss_cold (scratch copies,
+    `signoff run signoff/gf_core.toml` in each). The pfet cut of note 28 was needed while plate
+    A carried the summing nodes' common mode back to X; with PRST emptying Cs before every S1 it
+    no longer is, and the error grows with the S2 devices' size rather than with their charge
+    imbalance. Kept: S2 at 1.0/0.15 + 2.0/0.35, PRST at 3.5/0.15 + 1.5/0.35 (13.8 kOhm at
+    ss_cold, own row `switch_ron_prst`). Loop margins at ss_cold and ff_hot and the noise at
+    ss_hot moved by under 0.5 deg and 0.3 e against the equal-area sizes.
