@@ -62,8 +62,10 @@ Xls1 vdd 0 nv vcm ls1_accp ls1_accn ls1_ip ls1_in nv nv on off on off off gf_acc
 Vls1_ip vcm ls1_ip 0
 Vls1_in vcm ls1_in 0
 
-* gmin 1e-15: the default 1e-12 S puts ~1 pA per junction here, more than the devices leak cold
-.option gmin=1e-15
+* gmin 1e-14: the default 1e-12 S puts ~1 pA per junction here, more than the devices leak cold;
+* at 1e-15 the operating point failed at tt with the plate-reset TGs in and fell back to a
+* transient one (24 nA read as leakage)
+.option gmin=1e-14
 .dc Vv {vdd/2-0.3} {vdd/2+0.3+1e-6} 0.05
 .save all
 
