@@ -6,7 +6,8 @@ the landed circuit (2nd-1 to 2nd-7), and while building (own findings). Each row
 failing case as found, its severity, the fix or why there is none, and the run that covers it.
 Severity: *high* would miss a row of the specification at some corner, *medium* would miss one
 of the project's own rows or hide a fault from a test, *low* costs margin only.
-Figures come from the CI run named at the end unless the row names another run.
+Figures come from the CI run on a clean clone of commit d7eab34 unless the row names another
+run; every noise figure is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -22,135 +23,145 @@ Figures come from the CI run named at the end unless the row names another run.
        mode, the sum levels off after about 3 samples, gain about 25 uV/e
      - high
      - Cs floats across the summing nodes in S2, SGN swaps its plates; Cf 300 fF a side
-     - ``acc_steps`` (16 steps against the droop law), ``gain`` row
+     - ``acc_steps``: 0.61 to 0.69 % (own bar 1 %); ``gain`` row: 96.1 to 99.3 uV/e
    * - R2
      - Stability shown only in transfer; hold with Cf alone, ARST and the flip-around's track
        are worse (30 to 50 deg expected in hold)
      - high
      - ``loop_acc`` breaks transfer, hold, hold into Ch and reset; ``loop_out`` track and hold
-     - ``pm_acc``, ``pm_acc_cm``, ``pm_acc_rst``, ``pm_out``, ``pm_out_cm`` rows
+     - ``loop_acc``: worst DM 83.5, CM 89.4, reset 75.9 deg; ``loop_out``: 79.2 and 89.6 deg
+       (all at ss_cold)
    * - R3
      - PD held at ff_hot: the start-up injects 5 to 100 uA into the clamped bias
      - high
      - PD opens the injector and forces its sense node; PD pulls VCMFB to VSS
-     - ``pd`` row; ``startup`` row; planted ``startup_injector_off``
+     - ``pd``: 0.49 uA at ff_hot; ``startup``: at most 1.21 us; planted
+       ``startup_injector_off`` fails the start-up row
    * - R4
      - Mid-rail nfet_01v8 and pfet_01v8 switches barely conduct at ss_cold (17 MOhm)
      - high
      - Every mid-rail switch a TG of lvt devices, sized at ss_cold
-     - ``switch`` and ``switch_acc`` benches (own rows ``switch_ron``, ``switch_ron_acc``,
-       ``switch_ron_clamp``)
+     - ``switch``: worst 19.8 kOhm, clamp 7.3 kOhm; ``switch_acc``: Cs path 16.5 kOhm, plate
+       reset 13.7 kOhm (ss_cold; design notes 39 and 43 on the bench's comparisons)
    * - R5
      - OTA #1's offset and 1/f add 16 times with one sign (40 to 80 mV pedestal)
      - high
      - SGN chops OTA #1's inputs and outputs
-     - ``frame`` prints ``pedestal_mv``; ``noise`` prints OTA #1's line
+     - ``frame``: pedestal -21 to -34 mV, the plate reset's charge (design notes 45);
+       ``noise``: OTA #1 7.5 to 10.9 e
    * - R6
      - Free-running SC CMFB refresh kicks the outputs by 130 to 190 e while the ADC samples
      - high
      - Refresh free-runs only until the first release; CMFB #2 frozen under FHLD
-     - ``channel`` prints ``hold_ripple_uv``
+     - ``channel``: 28 to 85 uV peak to peak over VALID, under 1 e
    * - R7
      - Noise weights miss the clamp instant and the droop; SF 1/f twice the plan; ARST kT/Cf
        missing
      - high
      - 17-point weights from the droop recursion, H(0) = 0; ARST and OTA lines added
-     - ``noise`` prints each line, the total and H(0)
+     - ``noise``: H(0) = 0, each line printed; total 18.3 to 20.7 e (an estimate)
    * - R8
      - Stability benches rebuilt the networks with fixed resistors; the extracted core had no
        place to inject
      - high
      - gf_core brings OTA #1's outputs out apart from their loads (O1P/O1N, L1P/L1N)
-     - ``loop_acc``, ``loop_out`` on the extracted core
+     - ``loop_acc``, ``loop_out`` on the extracted core (R2's figures)
    * - R9
      - Cs and Cf scaled together: gain 86 to 89 uV/e
      - high
      - Cs grows only with Ccl >= 16 Cs; not scaled
-     - ``gain`` row at every corner
+     - ``gain`` row: 96.1 to 99.3 uV/e with the pixel drawn (design notes 41)
    * - R10
      - Current spent on sampled-thermal lines that only capacitance moves
      - medium
      - Column band limit 3 to 6 pF, OTA loads 0.75 to 1.5 pF, currents held
-     - ``noise``, ``loop_acc``, ``loop_out``
+     - ``noise``, ``loop_acc``, ``loop_out`` (figures above)
    * - R11
      - acc_steps blamed on OTA #1's gain (1.9 % at tt, 2.1 % at ff_hot)
      - medium
      - Causes found instead: S2's pfet channel charge (pfets sized to the nfets' gate area),
        then OTA #1's floating input common mode handed back to X by plate A (fixed by R18)
-     - separating runs in the design notes (25, 28, 29); ``acc_steps`` own row
+     - separating runs in the design notes (25, 28, 29, 37, 43); ``acc_steps``: 0.61 to
+       0.69 %, off the pending list
    * - R12
      - gf_acc would first reach LVS inside the assembly
      - medium
      - gf_acc has its own layout key and configuration
-     - ``signoff run signoff/gf_acc.toml``
+     - ``signoff run signoff/gf_acc.toml``: DRC zero, LVS match, Cs path 16.5 kOhm
    * - R13
      - CI headroom for the extracted core about 1.4x
      - medium
      - Long decks shortened (sine clock, interpolated PSDs, reltol 1e-4, short idle)
-     - ``.ci/run`` prints its wall time and CPU-minutes
+     - ``.ci/run`` prints its wall time and CPU-minutes; over the 30-minute aim with the pixel
+       extracted (design notes 44)
    * - R14
      - OTA #1's noise line counted the closed-loop noise gain (12.1 e read for 7.2)
      - medium
      - The line is the summing nodes' differential noise at each transfer's end, chopped
-     - ``noise`` prints both OTA #1 lines
+     - ``noise``: OTA #1 7.5 to 10.9 e in the transfers, 1.8 to 2.3 e at the flip-around
    * - R15
      - A shield bootstrapped on COL under the SN pad: 10 to 13 fF counted in the noise though
        not in the gain; total 30 to 33 e at ff_hot
      - high
      - SN's drawn load at most 2 fF counted whole: the smallest legal pad on metal 5 over the
        substrate, SN's route short; the noise bench runs the drawn pixel
-     - own row ``pixel_sn_cap`` (``signoff/gf_pixel.toml``); ``noise`` with gf_pixel extracted,
-       printing ``c_sn_ff``
+     - own row ``pixel_sn_cap``: 7.88 to 8.09 fF (at most 8.2, the schematic's 6.2 plus 2);
+       ``noise`` with gf_pixel extracted: SN 14.2 to 14.3 fF with the sensor, front end 12.7 to
+       14.8 e, total at most 20.7 e
    * - R16
      - The pair's figure read at SN misses charge coupled onto X (4 fF along the shared edge
        is 3 e)
      - high
      - Read at X, v(X)/v(X'), with v(SN)/v(SN') beside it; the macro-level recheck waits for
        the drawn macro
-     - ``pair`` bench on the extracted pair (``signoff/gf_pixel_pair.toml``); planted
-       ``pair_col_beside_sn``
+     - ``pair`` on the extracted pair: 0.018 to 0.024 e at X, 0.010 to 0.013 e through SN;
+       planted ``pair_col_beside_sn`` 119 to 131 e (caught). A first drawing with the pads
+       side by side read 119 e, fixed by centring the pad (design notes 42); a transient frame
+       on it at tt read 119.9 e against the ``.ac`` bench's 119.4 e, and on the final pair zero
+       at its resolution of about 3 e
    * - R17
      - VCM before VDD forward-biases every TG pfet on VCM (about 1.5 mA)
      - high
      - Already built: gf_vcm passes VCM through lvt nfets gated by VDD
-     - own row ``ref_current`` (``wakeup``)
+     - own row ``ref_current``: at most 4.2 uA
    * - R18
      - Plate-A reset in the bottom-plate delay leaves 80 to 95 % of the residue; one slowed
        tick would tie X to a summing node
      - high
      - A tick of its own from gf_seq (PRST, tick 0 of each sample; S1 ticks 2 to 6); TGs
        from both plates to VCM
-     - ``acc_steps`` at every corner on the extracted core; ``ron_prst_kohm`` in
-       ``switch_acc``
+     - ``acc_steps`` on the extracted core: 0.61 to 0.69 % (0.88 to 1.10 % before); own row
+       ``switch_ron_prst``: 13.7 kOhm at ss_cold, 5 (Ron A + Ron B) Cs about 41 ns of the 62.5 ns
+       tick
    * - 2nd-1
      - CMFB #2 never refreshed while the channel idles
      - medium
      - Idle drawn 2 nA from CMFB #2's node for 10 us, then a 2000 e frame
-     - own row ``idle_gain`` (``wakeup``)
+     - own row ``idle_gain``: at most 0.053 %
    * - 2nd-2
      - The drawn core would have no DRC, LVS or extraction of its own
      - medium
      - gf_core is its own drawn cell; planted ``core_sum_pair_crossed``
-     - ``signoff run signoff/gf_core.toml``
+     - ``signoff run signoff/gf_core.toml``: DRC zero, LVS match, the crossed pair caught by LVS
    * - 2nd-3
      - A host that pulses START one clock at PD release + 5.00 us
      - high
      - READY by the 79th edge
-     - own row ``wakeup_start`` (``wakeup``)
+     - own row ``wakeup_start``: met at every corner
    * - 2nd-4
      - PD in mid-frame spoils the next frame (4.6 mV at ss_cold)
      - high
      - S1 empties Cs in every frame's reset slot
-     - own row ``pd_midframe`` (``wakeup``)
+     - own row ``pd_midframe``: at most 0.28 %
    * - 2nd-5
      - VRST before VDD drew 6.0 mA through the reset pfet's well
      - high
      - Reset pfet's n-well on VRST; gf_vcm
-     - own row ``ref_current``
+     - own row ``ref_current``: at most 4.2 uA
    * - 2nd-6
      - Bottom-plate sampling as planned
      - low
-     - Local delay in gf_acc: X side opens 6.8 to 14.5 ns after the VCM side
+     - Local delay in gf_acc (X side opening after the VCM side); PRST now empties Cs first
      - design notes 22; ``acc_steps``
    * - 2nd-7
      - Host references through a real source
@@ -162,8 +173,8 @@ Figures come from the CI run named at the end unless the row names another run.
        ran open loop, outputs 1.31 and 0.37 V at ss_cold, ACCP/ACCN kicked by 0.27 V at FTRK
      - medium
      - gf_seq's reset state holds FHLD high, so the flip-around holds its parked level
-     - own row ``wake_out`` (``wakeup``: largest abs(OUTP - OUTN) from each PD release to the
-       next FTRK)
+     - own row ``wake_out``: at most 1.36 mV (ff_hot); 215 mV before gf_fa parked OTA #2's
+       inputs in PD (design notes 40)
    * - noise-Cs
      - The noise bench must read the capacitors it refers to
      - medium
@@ -173,7 +184,7 @@ Figures come from the CI run named at the end unless the row names another run.
      - The model must move with the circuit, not with its own constants
      - high
      - Parameters from block runs at the same corner
-     - ``model`` row; planted ``ccl_unit_count`` on ``model_gain``
+     - ``model``: 0.35 to 1.01 %; planted ``ccl_unit_count`` fails ``model_gain``
    * - seq-1
      - A flip-flop left out of reset
      - medium

@@ -46,51 +46,57 @@ gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the G
 ## Results
 
 Figures from `signoff run`, whole, on every configuration in `signoff/`, in the CI run on a clean
-clone of commit aace156 (`.ci/run`: "5 passed, 0 failed", 22 min wall and 158.3 CPU-min on 8
-cores; the channel SIGNOFF OPEN, everything that fails on the pending list; gf_core, gf_acc, gf_ota
-and gf_cmfb SIGNOFF PASS). The accumulator core (gf_acc, OTA #1, CMFB #1) and OTA #2 and CMFB #2
-run **extracted** from their Magic layouts (capacitance only); the pixel, the bias and the
-flip-around switches run as schematics; gf_seq runs in Icarus inside every channel bench. Corners:
-tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C). The
-[datasheet](docs/datasheet.md) has every row with its least, typical and greatest value.
+clone of commit d7eab34 (`.ci/run`; wall time, CPU time and verdicts are in the design notes, 44).
+The pixel (with its bond pad), the accumulator core (gf_acc, OTA #1, CMFB #1) and OTA #2 and
+CMFB #2 run **extracted** from their Magic layouts (capacitance only); the bias and the
+flip-around switches run as schematics; gf_seq runs in Icarus inside every channel bench. The
+noise row covers the drawn front end too, beyond the specification's schematic one. Corners: tt
+(1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C). The
+[datasheet](docs/datasheet.md) has every row with its least, typical and greatest value, and
+[doc/design_review.rst](doc/design_review.rst) the review's findings with the runs that cover them.
 
 | figure | limit | worst (corner); range | status |
 |---|---|---|---|
-| input-referred noise, estimate | <= 30 e rms (stretch 20) | 18.4 e (ss_hot); 16.2 to 18.4 | met, stretch met |
-| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.015 % (ss_cold) | met, stretch met |
-| conversion gain | 90 to 150 uV/e | 109.2 (ss_hot) to 112.5 (tt) | met at all four corners |
-| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.20 % (tt) | met |
-| accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 83.5 (ss_cold, hold) | met |
+| input-referred noise, estimate | <= 30 e rms (stretch 20) | 20.7 e (ss_hot); 18.3 to 20.7 | met; stretch missed at ss_hot |
+| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.023 % (ss_hot) | met, stretch met |
+| conversion gain | 90 to 150 uV/e | 96.1 (ss_hot) to 99.3 (tt) | met at all four corners |
+| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.21 % (tt) | met |
+| accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 83.5 (ss_cold) | met |
 | accumulator OTA phase margin, CM | >= 55 deg | 89.4 (ss_cold) | met |
-| accumulator OTA phase margin, reset | >= 55 deg | 76.0 (ss_cold) | met |
+| accumulator OTA phase margin, reset | >= 55 deg | 75.9 (ss_cold) | met |
 | output OTA phase margin, DM / CM | >= 55 deg | 79.2 / 89.6 (ss_cold) | met |
-| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.032 % (tt) | met |
-| bias start-up | <= 5 us | 1.22 us (ss_cold) | met |
-| power-down current | <= 2 uA | 0.45 uA (ff_hot) | met |
+| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.033 % (ss_hot) | met |
+| bias start-up | <= 5 us | 1.21 us (ss_cold) | met |
+| power-down current | <= 2 uA | 0.49 uA (ff_hot) | met |
 | active power, tt | <= 0.55 mW | 0.145 mW | met |
-| real-number model against transistors, conversion gain | within 2 % | 0.58 % (ff_hot); 0.22 to 0.58 | met |
+| real-number model against transistors, conversion gain | within 2 % | 1.01 % (ff_hot); 0.35 to 1.01 | met |
 | sequencer's self-checking bench around the model | 0 failures | 0 | met |
 | Icarus reset test, outputs unknown after reset | 0 | 0 | met |
 | sequencer through OpenROAD (sky130hd): routing violations | 0 | 0 | met |
-| setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 2.47 / 0.14 ns | met |
+| setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 2.37 / 0.10 ns | met |
+| coupling from a 3000 e neighbour into this pixel's X (pair extracted) | <= 3 e (own, the specification's later work) | 0.024 e (ss_hot) | met |
 
-The project's own rows in the same run: peak current from VRST or VCM while VDD and the references
-come up in either order 4.2 uA (<= 10, ss_cold); a 2000 e frame after PD cut the frame before it
-at tick 250, 0.24 % from a settled frame (<= 1, ss_hot); a frame after 10 us of idle with CMFB #2's
-node leaking 2 nA, 0.055 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us after PD falls
-starts its frame at every corner; worst switch on-resistance 19.7 kOhm (<= 20, ss_cold), gf_acc's
-Cs path 16.5 kOhm (<= 20), clamp 7.2 kOhm (<= 10); leakage drift over a frame 0.33 mV (<= 1); OTA
-gain over +-0.3 V differential 67.3 dB (>= 66, ss_hot, gf_ota extracted with a bench bias);
-gf_core's supply 39.6 uA (<= 60, ff_hot); the model's own gain 108.8 to 112.0 uV/e (90 to 150);
-gf_seq's registers unknown after reset 0 (reset test); accumulator steps against the droop law 0.88 to 1.10 %
-(own bar 1 %, a listed miss at ss_hot and ff_hot, three attempts in the design notes). The drawn
-cells alone: gf_core's charge gain 1.75 to 1.78 (1.50 to 1.85), gf_ota 67.3 dB, gf_cmfb's
-convergence 0.15 % (<= 1 %), gf_acc's Cs path 16.5 kOhm (<= 20); each with zero DRC errors
-(KLayout deck and Magic) and an LVS match. Every planted fault was caught: Ccl drawn with one
-unit of four, by the model's gain row (its block runs see the patched pixel: 54.2 to 56.8 uV/e); the start-up injector's switch tied off (start-up 20 to 23 us); a Cs
-unit count that the layout does not share and the summing-node pair crossed at gf_core's assembly
-(both by LVS); in gf_seq, S2 rising on the edge where S1 falls (the self-checking bench) and one
-flip-flop left out of reset (the reset test).
+The project's own rows in the same run: accumulator steps against the droop law 0.61 to 0.69 %
+(<= 1 %, extracted core, with the plate reset); outputs between each PD release and the next FTRK
+at most 1.36 mV apart (<= 50 mV, ff_hot); SN's whole capacitance on the pixel alone 8.09 fF (<=
+8.2, ss_cold: the schematic's 6.2 fF plus the drawn 1.9 fF); peak current from VRST or VCM while
+VDD and the references come up in either order 4.2 uA (<= 10); a 2000 e frame after PD cut the
+frame before it at tick 250, 0.28 % from a settled frame (<= 1, ss_hot); a frame after 10 us of
+idle with CMFB #2's node leaking 2 nA, 0.053 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us
+after PD falls starts its frame at every corner; worst switch on-resistance 19.8 kOhm (<= 20,
+ss_cold), gf_acc's Cs path 16.5 kOhm and its plate-reset TGs 13.7 kOhm (<= 20), clamp 7.3 kOhm
+(<= 10); leakage drift over a frame 0.32 mV (<= 1); OTA gain over +-0.3 V differential 67.3 dB
+(>= 66, ss_hot); gf_core's supply 39.6 uA (<= 60, ff_hot); the model's own gain 95.5 to 98.4
+uV/e (90 to 150); gf_seq's registers unknown after reset 0. Each drawn cell alone ends with zero
+DRC errors (KLayout deck and Magic) and an LVS match. Every planted fault is caught: Ccl drawn
+with one unit of four (the model's gain row); the start-up injector's switch tied off; a Cs unit
+count that the layout does not share and the summing-node pair crossed at gf_core's assembly
+(both by LVS); the neighbour's COL led up beside this pixel's pad (the pair's row, 119 to 131 e);
+in gf_seq, S2 rising on the edge where S1 falls and one flip-flop left out of reset.
+
+The dark-frame pedestal is -21 to -34 mV (frame bench), from -2 mV before the plate reset: the
+reset TGs' charge reaches X at every S1 and ramps it, which the CMS weights do not cancel. It is
+untrimmed and leaves the 3000 e swing inside the output range (design notes, 45).
 
 Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
 (`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and

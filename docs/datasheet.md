@@ -116,9 +116,10 @@ meanwhile, so both CMFB loops converge before the frame's own reset.
 The bias start-up after PD falls (startup bench, its second case: each probe current over its
 settled value): every current stays within 1 % from 1.22 us at the worst (ss_cold, the start-up
 row's worst of a supply ramp and a PD release), long before the START at +5 us. The frame that
-START begins has its gain within 0.012 to 0.032 % of a settled frame's (wakeup bench; the table
-below). A power-down in the middle of a frame leaves the next
-frame within 0.24 % of a settled one, since S1 empties Cs in every frame's reset. Plot by
+START begins has its gain within 0.0045 to 0.033 % of a settled frame's (wakeup bench; the table
+below). A power-down in the middle of a frame leaves the next frame within 0.28 % of a settled
+one, since S1 empties Cs in every frame's reset. From each PD release to the next FTRK the outputs
+stay parked: at most 1.4 mV apart (the flip-around held, its Ch emptied in PD). Plot by
 `scripts/plots.tcl` (`make datasheet`) from the run named under the table.
 
 ## Electrical characteristics
@@ -307,8 +308,8 @@ most events off the peak: 445 K-alpha events stay in its window and the FWHM is 
 ![gf_core as drawn](gf_core.png)
 
 gf_core (gf_acc, OTA #1 and CMFB #1), drawn in Magic Tcl with the kit's device generators:
-176.7 x 67.6 um (11 939 um^2), of which gf_acc 5681 um^2, gf_ota 2217 um^2 and gf_cmfb 373 um^2
-(signoff's area figures). Zero DRC errors (KLayout deck and Magic) and an LVS match, for gf_core
-and for each of its three cells alone. The pixel, the bias, the flip-around switches and their
-assembly into the channel are not drawn yet; the sequencer's place-and-route (OpenROAD, sky130hd)
-has 258 cells on a 4504 um^2 core.
+176.7 x 67.6 um, of which gf_acc 91.3 x 66.6 um with the plate-reset switches. gf_pixel is
+50.4 x 148.5 um, most of it the 4 pF clamp capacitor and the 6 pF column band limit; the pair is
+100.8 x 155.5 um. Each has zero DRC errors (KLayout deck and Magic) and an LVS match, alone
+(CI run of d7eab34). The bias, the flip-around switches and their assembly into the channel are
+not drawn yet; the sequencer's place-and-route (OpenROAD, sky130hd) has 278 cells.
