@@ -6,8 +6,9 @@ the landed circuit (2nd-1 to 2nd-7), and while building (own findings). Each row
 failing case as found, its severity, the fix or why there is none, and the run that covers it.
 Severity: *high* would miss a row of the specification at some corner, *medium* would miss one
 of the project's own rows or hide a fault from a test, *low* costs margin only.
-Figures come from the CI run on a clean clone of commit d7eab34 unless the row names another
-run; every noise figure is an estimate.
+Channel figures come from `signoff run signoff/channel.toml` in a `.ci/run` on a clean clone of
+commit 5b8e3bc (design notes 44); the pixel's, the pair's and gf_core's from `signoff run` on their
+own configurations. Every noise figure is an estimate.
 
 .. list-table::
    :header-rows: 1

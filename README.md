@@ -45,8 +45,11 @@ gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the G
 
 ## Results
 
-Figures from `signoff run`, whole, on every configuration in `signoff/`, in the CI run on a clean
-clone of commit d7eab34 (`.ci/run`; wall time, CPU time and verdicts are in the design notes, 44).
+Channel figures from `signoff run signoff/channel.toml` in a `.ci/run` on a clean clone of commit
+5b8e3bc, stopped after that configuration (design notes 44: two rows of it failed there, the
+switch bench's operating point at tt and the wake-output row's unit check, both mended in d7eab34
+and rerun alone). The pixel's, the pair's and gf_core's figures are from `signoff run` on their
+own configurations on the same layouts (SIGNOFF PASS each).
 The pixel (with its bond pad), the accumulator core (gf_acc, OTA #1, CMFB #1) and OTA #2 and
 CMFB #2 run **extracted** from their Magic layouts (capacitance only); the bias and the
 flip-around switches run as schematics; gf_seq runs in Icarus inside every channel bench. The

@@ -311,5 +311,5 @@ gf_core (gf_acc, OTA #1 and CMFB #1), drawn in Magic Tcl with the kit's device g
 176.7 x 67.6 um, of which gf_acc 91.3 x 66.6 um with the plate-reset switches. gf_pixel is
 50.4 x 148.5 um, most of it the 4 pF clamp capacitor and the 6 pF column band limit; the pair is
 100.8 x 155.5 um. Each has zero DRC errors (KLayout deck and Magic) and an LVS match, alone
-(CI run of d7eab34). The bias, the flip-around switches and their assembly into the channel are
+(`signoff run` on each one's configuration). The bias, the flip-around switches and their assembly into the channel are
 not drawn yet; the sequencer's place-and-route (OpenROAD, sky130hd) has 278 cells.

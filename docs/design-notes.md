@@ -336,7 +336,7 @@ Each design failure met while building, with its cause and its fix. Newest last.
     ss_cold, own row `switch_ron_prst`). Loop margins at ss_cold and ff_hot and the noise at
     ss_hot moved by under 0.5 deg and 0.3 e against the equal-area sizes.
 45. **The pedestal grew to -21 to -34 mV with the plate reset.** The dark frame read -2 mV at tt
-    before and reads -25.5 mV now (frame bench, CI run of d7eab34; -21.3 to -33.5 mV over the
+    before and reads -25.5 mV now (frame bench in the `.ci/run` of 5b8e3bc; -21.3 to -33.5 mV over the
     corners). When PRST opens, its TGs leave their channel charge on the floating plates, and
     plate A hands it to X at S1: the same charge at every sample, so X ramps over the frame and
     the after-samples see more of it than the before-samples. Its size follows the PRST
@@ -344,3 +344,15 @@ Each design failure met while building, with its cause and its fix. Newest last.
     pedestal, linear, the same at every charge (INL 0.005 to 0.023 %), and with 3000 e at
     99 uV/e it leaves the output inside the range over which OTA #2 keeps its gain. Not
     mended: smaller reset TGs trade it against the settling of note 43.
+44. **CI is now far over its 30 minutes.** A `.ci/run` on a clean clone of 5b8e3bc spent 50 min
+    (3026 s) wall on 8 cores in channel.toml's rows alone, against 22 min for the whole CI of
+    aace156: the channel bench takes 19 to 21 min a corner (318 s at tt before), the frame 6 min
+    a sample, loop_acc 6 min, and the wakeup bench over 20 min of CPU a corner, with the pixel
+    extracted and PRST in every sample. That run failed two rows, both mended in d7eab34: the
+    switch bench's operating point at tt fell back to a transient one at gmin 1e-15 (now 1e-14;
+    its four corners rerun alone: drift 0.0006 to 0.32 mV) and signoff took wake_out's 1.36 mV as
+    a missing unit prefix (now `as_printed`). A second `.ci/run`, on d7eab34, was still in
+    channel.toml's rows 47 min in when this was written, and its end was not seen. On a 2-core
+    machine the CI would not finish in 120 minutes. Not mended yet: the decks must be shortened
+    (which time points the extracted pixel adds, the wakeup deck's length, the frame's ten
+    mismatch samples) before more is drawn.
