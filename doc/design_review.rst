@@ -185,7 +185,8 @@ own configurations. Every noise figure is an estimate.
      - The model must move with the circuit, not with its own constants
      - high
      - Parameters from block runs at the same corner
-     - ``model``: 0.35 to 1.01 %; planted ``ccl_unit_count`` fails ``model_gain``
+     - ``model``: 0.35 to 1.01 %; planted ``ccl_unit_count`` no longer reaches the model now
+       that the pixel runs extracted (a listed miss on the pending list)
    * - seq-1
      - A flip-flop left out of reset
      - medium

@@ -91,8 +91,9 @@ ss_cold), gf_acc's Cs path 16.5 kOhm and its plate-reset TGs 13.7 kOhm (<= 20), 
 (<= 10); leakage drift over a frame 0.32 mV (<= 1); OTA gain over +-0.3 V differential 67.3 dB
 (>= 66, ss_hot); gf_core's supply 39.6 uA (<= 60, ff_hot); the model's own gain 95.5 to 98.4
 uV/e (90 to 150); gf_seq's registers unknown after reset 0. Each drawn cell alone ends with zero
-DRC errors (KLayout deck and Magic) and an LVS match. Every planted fault is caught: Ccl drawn
-with one unit of four (the model's gain row); the start-up injector's switch tied off; a Cs unit
+DRC errors (KLayout deck and Magic) and an LVS match. Planted faults: Ccl drawn with one unit of
+four is no longer caught (a listed miss: it edits the pixel's schematic, which the channel now
+runs extracted, so the model's block runs do not see it); caught are the start-up injector's switch tied off; a Cs unit
 count that the layout does not share and the summing-node pair crossed at gf_core's assembly
 (both by LVS); the neighbour's COL led up beside this pixel's pad (the pair's row, 119 to 131 e);
 in gf_seq, S2 rising on the edge where S1 falls and one flip-flop left out of reset.
