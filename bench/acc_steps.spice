@@ -57,6 +57,8 @@ Bca2 ca2 0 V = V(ca2f) + V(ca2a) + V(ca2b)
 .tran 1n 20.3u 0 4n
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 * sample i (1..16) starts at t0[i]: before-samples 3.125 us + (i-1) us, after-samples one slot later
 let n = vector(16)
 let t0 = 3.125e-6 + n * 1e-6 + (n gt 7) * 1e-6

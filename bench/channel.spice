@@ -21,9 +21,12 @@ xsens hv sn q gf_sensor
 vtw1 tw1 0 {t0 + tf}
 vtw2 tw2 0 {t0 + 6*tf}
 
-.tran 2n {tend(6)}
+* step cap 10 ns: the switch edges set the step (design notes 46)
+.tran 2n {tend(6)} 0 10n
 .save v(outp) v(outn) v(valid) v(vdd) v(vcm) i(vdd) i(vcm) i(vrst) v(tw1) v(tw2)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 let vdo = v(outp) - v(outn)
 let pw = -(v(vdd)*i(vdd) + v(vcm)*i(vcm) + 1.3*i(vrst))

@@ -16,6 +16,8 @@ Xdut vdd 0 outp outn vcm vbn vcmfb c1 c2 pd gf_cmfb
 .tran 0.5n 6.25u 0 1n
 .save v(vcmfb)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 meas tran v_start find v(vcmfb) at=200n
 meas tran v_2us find v(vcmfb) at=2.2u

@@ -12,9 +12,12 @@ xsens hv sn q gf_sensor
 * the charge pulse's instant, for the check below
 vth th 0 {thit(2)}
 
-.tran 2n {tend(2)}
+* step cap 10 ns: the switch edges set the step (design notes 46)
+.tran 2n {tend(2)} 0 10n
 .save v(outp) v(outn) v(valid) v(sgn) v(s1) v(th)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 let th = v(th)[0]
 meas tran tv1 when v(valid)=0.8 rise=1

@@ -73,6 +73,8 @@ Vdc_rst_a vdd vdc_rst_a 0
 Vdc_rst_b vdd vdc_rst_b 0
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 set cfgs = ( tra_a tra_b hld_a hld_b hch_a hch_b rst_a rst_b )
 op
 let iota_cmfb_ua = i(vdc_rst_a)*1e6

@@ -48,6 +48,8 @@ Vm_hld_bp xv_hld_bp l_hld_bp 0
 Vm_hld_bn xv_hld_bn l_hld_bn 0
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 op
 * DM then CM: voltage injection, then current injection
 foreach mi 1 2

@@ -129,6 +129,8 @@ rfapm o2pm vcm 1meg noisy=0
 rfanm o2nm vcm 1meg noisy=0
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 op
 ac lin 3 1k 401k
 let w = 2*pi*frequency[1]

@@ -22,6 +22,8 @@ Ecm vcmfb 0 vol='max(0, min(vdd, v(vbn) + 1e3*(0.5*(v(outp) + v(outn)) - v(vcm))
 .option reltol=1e-6
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 set noaskquit
 * each point falls back to gmin stepping with the CM loop closed: about 10 s a corner
 dc Vid -400u 400u 5u

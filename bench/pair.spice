@@ -29,6 +29,8 @@ Rvbha xpair.xa.vbh vbn 1g noisy=0
 Rvbhb xpair.xb.vbh vbn 1g noisy=0
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 op
 let vsn_a = v(sna)
 let vcol_a = v(cola)

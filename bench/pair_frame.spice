@@ -29,6 +29,8 @@ Ihit snb 0 PWL(0 0 6u 0 6.001u 24.03n 6.019u 24.03n 6.02u 0)
 .save v(xa) v(xb) v(sna) v(snb) v(xar) v(xbr) v(snar) v(snbr)
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 tran 2n 9u
 meas tran xa0 find v(xa) at=5.9u
 meas tran xa1 find v(xa) at=8.9u

@@ -17,6 +17,8 @@ xsens hv sn q gf_sensor
 .tran 5n 20u
 .save i(vdd) i(vcm) i(vrst)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 meas tran ivdd avg i(vdd) from=10u to=20u
 meas tran ivcm avg i(vcm) from=10u to=20u

@@ -33,6 +33,8 @@ Rvbhc xc.vbh vbn 1g noisy=0
 Rvbha xa.vbh vbn 1g noisy=0
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 ac lin 1 100k 100k
 let w = 2*pi*frequency
 let c_sn_ff = imag(1/v(snc))/w*1e15

@@ -51,6 +51,8 @@ Clb4 vcpb vddb 0.5p
 .tran 2n 25u 0 2n uic
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 * probe currents (A, positive)
 let ira = i(Vmra)

@@ -63,6 +63,8 @@ Vlh_in vcm lh_inn 0
 .save all
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 * on-resistances in kOhm, each a vector over V
 let ipc = abs(i(vpc_x))

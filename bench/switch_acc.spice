@@ -70,6 +70,8 @@ Vls1_in vcm ls1_in 0
 .save all
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 * on-resistances in kOhm, each a vector over V
 let i0a = abs(i(va0_x))

@@ -51,9 +51,12 @@ vt6 t6m 0 {t6}
 vtc tcm 0 {tcut+2u}
 .include bench/seq.spice
 
-.tran 2n {t6 + 352*tick}
+* step cap 10 ns: the switch edges set the step (design notes 46)
+.tran 2n {t6 + 352*tick} 0 10n
 .save v(outp) v(outn) v(valid) v(sgn) v(ftrk) v(vcm) i(vcm) i(vrst) v(t1m) v(t5m) v(t6m) v(tcm)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 * reference currents while the supplies move
 let win = time lt 27e-6

@@ -51,6 +51,8 @@ bca2 ca2 0 v = v(ca2f) + v(ca2a) + v(ca2b)
 .tran 1n 21.3u 0 4n
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 let n = vector(16)
 let t0 = 4.125e-6 + n * 1e-6 + (n gt 7) * 1e-6
 let tk = 62.5e-9

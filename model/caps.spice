@@ -35,6 +35,8 @@ roap o1pa vcm 1meg noisy=0
 roan o1na vcm 1meg noisy=0
 
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 op
 ac lin 3 1k 401k
 let w = 2*pi*frequency[2]

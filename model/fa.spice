@@ -32,6 +32,8 @@ bcb2 cb2 0 v = v(cb2f) + v(cb2s) + v(cb2g)
 .tran 1n {150*tick}
 .save v(outp) v(outn)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 let vo = v(outp) - v(outn)
 meas tran o1 find vo at=5.3125e-6

@@ -23,6 +23,8 @@ xsna hv sna q gf_sensor
 .tran 0.5n 4u
 .save v(sna) v(cola) v(xa)
 .control
+* one thread: ngspice's OpenMP default is two
+set num_threads=1
 run
 meas tran sn0 find v(sna) at=2.95u
 meas tran sn1 find v(sna) at=3.9u

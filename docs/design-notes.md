@@ -335,15 +335,6 @@ Each design failure met while building, with its cause and its fix. Newest last.
     imbalance. Kept: S2 at 1.0/0.15 + 2.0/0.35, PRST at 3.5/0.15 + 1.5/0.35 (13.8 kOhm at
     ss_cold, own row `switch_ron_prst`). Loop margins at ss_cold and ff_hot and the noise at
     ss_hot moved by under 0.5 deg and 0.3 e against the equal-area sizes.
-45. **The pedestal grew to -21 to -34 mV with the plate reset.** The dark frame read -2 mV at tt
-    before and reads -25.5 mV now (frame bench in the `.ci/run` of 5b8e3bc; -21.3 to -33.5 mV over the
-    corners). When PRST opens, its TGs leave their channel charge on the floating plates, and
-    plate A hands it to X at S1: the same charge at every sample, so X ramps over the frame and
-    the after-samples see more of it than the before-samples. Its size follows the PRST
-    devices (3.5/0.15 + 1.5/0.35, chosen for the 5 time constants). It is an untrimmed
-    pedestal, linear, the same at every charge (INL 0.005 to 0.023 %), and with 3000 e at
-    99 uV/e it leaves the output inside the range over which OTA #2 keeps its gain. Not
-    mended: smaller reset TGs trade it against the settling of note 43.
 44. **CI is now far over its 30 minutes.** A `.ci/run` on a clean clone of 5b8e3bc spent 50 min
     (3026 s) wall on 8 cores in channel.toml's rows alone, against 22 min for the whole CI of
     aace156: the channel bench takes 19 to 21 min a corner (318 s at tt before), the frame 6 min
@@ -356,3 +347,12 @@ Each design failure met while building, with its cause and its fix. Newest last.
     machine the CI would not finish in 120 minutes. Not mended yet: the decks must be shortened
     (which time points the extracted pixel adds, the wakeup deck's length, the frame's ten
     mismatch samples) before more is drawn.
+45. **The pedestal grew to -21 to -34 mV with the plate reset.** The dark frame read -2 mV at tt
+    before and reads -25.5 mV now (frame bench in the `.ci/run` of 5b8e3bc; -21.3 to -33.5 mV over the
+    corners). When PRST opens, its TGs leave their channel charge on the floating plates, and
+    plate A hands it to X at S1: the same charge at every sample, so X ramps over the frame and
+    the after-samples see more of it than the before-samples. Its size follows the PRST
+    devices (3.5/0.15 + 1.5/0.35, chosen for the 5 time constants). It is an untrimmed
+    pedestal, linear, the same at every charge (INL 0.005 to 0.023 %), and with 3000 e at
+    99 uV/e it leaves the output inside the range over which OTA #2 keeps its gain. Not
+    mended: smaller reset TGs trade it against the settling of note 43.
