@@ -54,8 +54,8 @@ channel: build
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make channel: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
 	@echo "make channel: six frames of 0 to 3000 e through the whole channel at $(CORNER) (pixel and core"
-	@echo "  extracted, gf_seq in the loop), one ngspice run of about 6 minutes at tt and up to twice that"
-	@echo "  at the slow corners; gain and INL are printed at its end."
+	@echo "  extracted, gf_seq in the loop), one ngspice run of 13 to 15 minutes a corner beside seven other"
+	@echo "  runs in CI, less alone; gain and INL are printed at its end."
 	signoff sim signoff/channel.toml channel --corner $(CORNER) --samples 0 | tee build/channel.$(CORNER).log
 	@grep -E 'gain_fit_uv_e|inl_pct' build/channel.$(CORNER).log >/dev/null || { echo "make channel: no gain or INL printed"; exit 1; }
 
@@ -93,12 +93,13 @@ pixel: build
 	$(PYTHON_EXE) scripts/layout_png.py build/extracted/gf_pixel_pair.gds docs/gf_pixel_pair.png 900
 
 # The real-number model: block runs at CORNER give its parameters (build/model/CORNER/params.txt),
-# then a transistor frame and the model on the same charges; prints each parameter with its run.
+# with the noise run that the spectrum needs, then a transistor frame and the model on the same
+# charges; prints each parameter with its run.
 MODEL_RUN = build/model/sim.$(CORNER)/spec/model/$(CORNER)
 model: build
 	@mkdir -p build/model/$(CORNER)
 	@rm -f $(MODEL_RUN)/params.txt
-	signoff sim signoff/channel.toml model --corner $(CORNER) --samples 0 --out build/model/sim.$(CORNER)
+	MODEL_NOISE=1 signoff sim signoff/channel.toml model --corner $(CORNER) --samples 0 --out build/model/sim.$(CORNER)
 	@test -s $(MODEL_RUN)/params.txt || { echo "make model: no parameters written (see $(MODEL_RUN)/command.log)"; exit 1; }
 	@grep -q "^gain_err_pct = " $(MODEL_RUN)/command.log || { echo "make model: the model bench did not finish (see $(MODEL_RUN)/command.log)"; exit 1; }
 	@cp $(MODEL_RUN)/params.txt build/model/$(CORNER)/params.txt

@@ -21,8 +21,7 @@ xsens hv sn q gf_sensor
 vtw1 tw1 0 {t0 + tf}
 vtw2 tw2 0 {t0 + 6*tf}
 
-* reltol 3e-4, 10 ns step cap: a third less time, gain within 0.03 % (design notes 46)
-.option reltol=3e-4
+* step cap 10 ns: the switch edges set the step (design notes 46)
 .tran 2n {tend(6)} 0 10n
 .save v(outp) v(outn) v(valid) v(vdd) v(vcm) i(vdd) i(vcm) i(vrst) v(tw1) v(tw2)
 .control

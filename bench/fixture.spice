@@ -1,7 +1,7 @@
 * Channel bench surroundings: supplies, host references, sensor, sequencer, ADC loads.
 * A deck defines `vpd pd_a 0 ...` (1 = power-down), `vstart start_a 0 ...` and the charge source.
 * reltol 1e-4 from signoff/channel.toml's [spice] options: against 1e-5, gain within 0.02 % and
-* pedestal within 80 uV; the frame decks relax it to 3e-4 (design notes 46)
+* pedestal within 80 uV; 3e-4 moved frame gains by up to 0.4 % (design notes 46)
 .include spice/gf_channel.spice
 .include bench/sensor.spice
 

@@ -12,8 +12,7 @@ xsens hv sn q gf_sensor
 * the charge pulse's instant, for the check below
 vth th 0 {thit(2)}
 
-* reltol 3e-4, 10 ns step cap: a third less time, gain within 0.03 % (design notes 46)
-.option reltol=3e-4
+* step cap 10 ns: the switch edges set the step (design notes 46)
 .tran 2n {tend(2)} 0 10n
 .save v(outp) v(outn) v(valid) v(sgn) v(s1) v(th)
 .control

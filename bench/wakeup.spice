@@ -51,8 +51,7 @@ vt6 t6m 0 {t6}
 vtc tcm 0 {tcut+2u}
 .include bench/seq.spice
 
-* reltol 3e-4, 10 ns step cap: a third less time, gain within 0.03 % (design notes 46)
-.option reltol=3e-4
+* step cap 10 ns: the switch edges set the step (design notes 46)
 .tran 2n {t6 + 352*tick} 0 10n
 .save v(outp) v(outn) v(valid) v(sgn) v(ftrk) v(vcm) i(vcm) i(vrst) v(t1m) v(t5m) v(t6m) v(tcm)
 .control

@@ -7,6 +7,9 @@ set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 # "gain": the block runs that set the gain, and the model's gain, no noise run and no transistor frame
 set gain_only [expr {[lindex $argv 0] eq "gain"}]
+# noise run only where the parameters feed the spectrum (make model sets MODEL_NOISE=1): the
+# comparison runs the model noiseless, and the noise bench gives the same figure in CI
+set with_noise [expr {!$gain_only && [info exists env(MODEL_NOISE)] && $env(MODEL_NOISE) eq "1"}]
 
 proc fail {msg} { puts stderr "model: $msg"; exit 1 }
 
@@ -91,7 +94,7 @@ set acc [spice acc model/acc.spice]
 need $acc model/acc.spice {a_sf r_off k_droop acc_gain ped_acc_mv step_err_pct}
 set cap [spice caps model/caps.spice]
 need $cap model/caps.spice {cs_ff cf_ff}
-if {!$gain_only} {
+if {$with_noise} {
     set nse [spice noise bench/noise.spice]
     need $nse bench/noise.spice {noise_e front_end_e ota1_e ktc_cs_e}
 }
@@ -129,7 +132,7 @@ param settle_s2 [format %.6f [expr {[dict get $acc acc_gain] / (2 * $cs / $cf)}]
 param a_fa [dict get $fa a_fa] "flip-around block: output difference over a 0.2 V ACCP - ACCN step"
 param ped_acc_mv [dict get $acc ped_acc_mv] "accumulator block: the dark pass's sum after its 16 transfers"
 param ped_fa_mv [dict get $fa ped_fa_mv] "flip-around block: output with ACCP = ACCN"
-if {!$gain_only} {
+if {$with_noise} {
     param noise_e [dict get $nse noise_e] "noise bench (estimate): front end [dict get $nse front_end_e], OTA #1 [dict get $nse ota1_e], Cs kT/C [dict get $nse ktc_cs_e] e"
 }
 

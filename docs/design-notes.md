@@ -356,3 +356,48 @@ Each design failure met while building, with its cause and its fix. Newest last.
     pedestal, linear, the same at every charge (INL 0.005 to 0.023 %), and with 3000 e at
     99 uV/e it leaves the output inside the range over which OTA #2 keeps its gain. Not
     mended: smaller reset TGs trade it against the settling of note 43.
+
+## CI time and the Ccl slip, drawn
+46. **Every ngspice run took two threads.** ngspice is built with OpenMP here and runs BSIM4 on
+    two threads unless told otherwise. Alone, the frame deck at tt took 132 s wall and 260 s of
+    CPU on two threads, 182 s and 179 s on one; in CI, eight such runs side by side asked for
+    sixteen threads on eight cores, and the frame took 447 s. Fix: `set num_threads=1` at the
+    head of every deck's control block. What else was tried on the frame deck at tt (runs by hand
+    on copies of signoff's run folder, two to four side by side, each compared within its batch):
+    - step cap 10 ns instead of the 2 ns that `.tran 2n` implies: 48,400 to 32,200 accepted
+      points, 17 % less time, gain 99.3386 to 99.3362 uV/e, pedestal within 10 uV;
+    - reltol 3e-4 on top: 23 % less, gain -0.027 %, pedestal +0.10 mV at tt nominal. Put on
+      the frame, channel and wakeup decks, it passed a whole `.ci/run` (2fbf0ac: 30 min, 227
+      CPU-min) but moved the frame's gains by up to 0.37 % (ss_cold) and its samples by up to
+      0.25 %, gain sigma 0.21 to 0.26 %, INL 0.025 to 0.084 %, the wake and cut errors up to
+      twice: numerical error of the size of the figures. Reverted;
+    - reltol 2e-4: 10 % less. reltol 1e-3: 44 % less, but the gain moved 0.28 %. chgtol 1e-13:
+      half the time points, but the pedestal moved 1 mV. Gear integration: 31 % slower. A 20 ns
+      cap: 2 % over 10 ns. KLU and Sparse: the same;
+    - the drawn pixel against its schematic, 10 us of the deck: the same time. gf_core without its
+      extracted capacitors: twice as slow (8.7 Newton iterations a point against 3.5).
+    Kept: one thread everywhere, and the 10 ns cap on the frame, channel and wakeup decks
+    (`signoff run signoff/channel.toml` on 696632d: frame gains within 0.01 % of the 2 ns runs of
+    5b8e3bc, INL 0.005 to 0.025 %). reltol stays 1e-4.
+    Two more things cost time. Eight runs side by side on this machine each ran about twice as
+    slowly as one alone (frame at tt: 300 s in CI against about 150 s alone), and CPU-minutes
+    count it. `loop_acc` spends its time in five operating points (each `ac` finds its own, 35 s
+    at tt with gmin stepping), not in its sweep: 10 points a decade took 283 s against 298 s for
+    25. The configurations ran one after another, so the six small ones added their own 4 to 5
+    minutes; `scripts/run_signoff.tcl` now starts them beside the channel's, the model's gain row
+    (the planted Ccl slip's row) is held at tt alone, and the model bench leaves its noise run to
+    `make model` (the spectrum needs it; the comparison runs the model noiseless). channel.toml
+    alone, after the threads and the step cap: 2516 s wall and 16,835 s of CPU (280 CPU-min),
+    faults included. That is still over the 200 CPU-minutes: the frames themselves (ten mismatch
+    samples, four corners, the model's own, six in the channel bench and six in the wakeup bench)
+    are most of it, and none of them is a figure that no row reads.
+47. **The planted Ccl slip stopped reaching the model.** It edited gf_pixel's schematic, and once
+    the pixel ran extracted the model's block runs no longer saw it (model_gain 95.5 to 98.4 uV/e
+    with and without it). Drawing it in `layout/gf_pixel.tcl` too took two tries. Dropping three
+    of the four MIM units left X on nothing: X lands on the right-hand unit of row 0, not on
+    unit 0, and the model's accumulator block then read X's step as 1.5 % of COL's and stopped on a
+    log of a negative droop. Keeping the unit that X lands on broke COL instead, whose route up to
+    the bootstrap capacitors starts on the last unit's bottom-plate strip (LVS: COL short of one
+    MIM plate and two nfets). The patch now keeps that unit's place with a via from the COL plane
+    to the route. LVS matches on the patched copy, and the model's gain at tt reads 49.6 uV/e
+    (bar 90).
