@@ -6,9 +6,8 @@ the landed circuit (2nd-1 to 2nd-7), and while building (own findings). Each row
 failing case as found, its severity, the fix or why there is none, and the run that covers it.
 Severity: *high* would miss a row of the specification at some corner, *medium* would miss one
 of the project's own rows or hide a fault from a test, *low* costs margin only.
-Channel figures come from `signoff run signoff/channel.toml` in a `.ci/run` on a clean clone of
-commit 5b8e3bc (design notes 44); the pixel's, the pair's and gf_core's from `signoff run` on their
-own configurations. Every noise figure is an estimate.
+Figures come from the `.ci/run` on a clean clone of commit 97dcfca, in which every configuration
+ended SIGNOFF PASS. Every noise figure is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +91,11 @@ own configurations. Every noise figure is an estimate.
    * - R13
      - CI headroom for the extracted core about 1.4x
      - medium
-     - Long decks shortened (sine clock, interpolated PSDs, reltol 1e-4, short idle)
-     - ``.ci/run`` prints its wall time and CPU-minutes; over the 30-minute aim with the pixel
-       extracted (design notes 44)
+     - Long decks shortened (sine clock, interpolated PSDs, reltol 1e-4, short idle); one
+       ngspice thread a run, a 10 ns step cap on the frame decks, configurations side by side
+       (design notes 46)
+     - ``.ci/run`` prints its wall time and CPU-minutes; still over the aim (``ci_time`` on the
+       pending list)
    * - R14
      - OTA #1's noise line counted the closed-loop noise gain (12.1 e read for 7.2)
      - medium
@@ -138,7 +139,7 @@ own configurations. Every noise figure is an estimate.
      - CMFB #2 never refreshed while the channel idles
      - medium
      - Idle drawn 2 nA from CMFB #2's node for 10 us, then a 2000 e frame
-     - own row ``idle_gain``: at most 0.053 %
+     - own row ``idle_gain``: at most 0.054 %
    * - 2nd-2
      - The drawn core would have no DRC, LVS or extraction of its own
      - medium
@@ -153,7 +154,7 @@ own configurations. Every noise figure is an estimate.
      - PD in mid-frame spoils the next frame (4.6 mV at ss_cold)
      - high
      - S1 empties Cs in every frame's reset slot
-     - own row ``pd_midframe``: at most 0.28 %
+     - own row ``pd_midframe``: at most 0.29 %
    * - 2nd-5
      - VRST before VDD drew 6.0 mA through the reset pfet's well
      - high
@@ -174,7 +175,7 @@ own configurations. Every noise figure is an estimate.
        ran open loop, outputs 1.31 and 0.37 V at ss_cold, ACCP/ACCN kicked by 0.27 V at FTRK
      - medium
      - gf_seq's reset state holds FHLD high, so the flip-around holds its parked level
-     - own row ``wake_out``: at most 1.36 mV (ff_hot); 215 mV before gf_fa parked OTA #2's
+     - own row ``wake_out``: at most 1.32 mV (ff_hot); 215 mV before gf_fa parked OTA #2's
        inputs in PD (design notes 40)
    * - noise-Cs
      - The noise bench must read the capacitors it refers to
@@ -185,8 +186,8 @@ own configurations. Every noise figure is an estimate.
      - The model must move with the circuit, not with its own constants
      - high
      - Parameters from block runs at the same corner
-     - ``model``: 0.35 to 1.01 %; planted ``ccl_unit_count`` no longer reaches the model now
-       that the pixel runs extracted (a listed miss on the pending list)
+     - ``model``: 0.34 to 1.00 %; planted ``ccl_unit_count`` (drawn in the pixel's schematic
+       and layout alike): the model's gain 49.6 uV/e at tt, caught (design notes 47)
    * - seq-1
      - A flip-flop left out of reset
      - medium

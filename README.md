@@ -45,11 +45,8 @@ gf_core as drawn, 176.7 x 67.6 um (picture by `scripts/layout_png.py` from the G
 
 ## Results
 
-Channel figures from `signoff run signoff/channel.toml` in a `.ci/run` on a clean clone of commit
-5b8e3bc, stopped after that configuration (design notes 44: two rows of it failed there, the
-switch bench's operating point at tt and the wake-output row's unit check, both mended in d7eab34
-and rerun alone). The pixel's, the pair's and gf_core's figures are from `signoff run` on their
-own configurations on the same layouts (SIGNOFF PASS each).
+Figures from the `.ci/run` on a clean clone of commit 97dcfca, in which all seven
+configurations ended SIGNOFF PASS (the channel's 39 rows and its 4 planted faults among them).
 The pixel (with its bond pad), the accumulator core (gf_acc, OTA #1, CMFB #1) and OTA #2 and
 CMFB #2 run **extracted** from their Magic layouts (capacitance only); the bias and the
 flip-around switches run as schematics; gf_seq runs in Icarus inside every channel bench. The
@@ -61,42 +58,45 @@ noise row covers the drawn front end too, beyond the specification's schematic o
 | figure | limit | worst (corner); range | status |
 |---|---|---|---|
 | input-referred noise, estimate | <= 30 e rms (stretch 20) | 20.7 e (ss_hot); 18.3 to 20.7 | met; stretch missed at ss_hot |
-| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.023 % (ss_hot) | met, stretch met |
+| INL, 100 to 3000 e | <= 0.5 % (stretch 0.2) | 0.025 % (ss_cold) | met, stretch met |
 | conversion gain | 90 to 150 uV/e | 96.1 (ss_hot) to 99.3 (tt) | met at all four corners |
-| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.21 % (tt) | met |
+| gain mismatch, sigma/mean, 10 fixed-seed samples | <= 1 % | 0.22 % (tt) | met |
 | accumulator OTA phase margin, DM, worst configuration | >= 55 deg | 83.5 (ss_cold) | met |
 | accumulator OTA phase margin, CM | >= 55 deg | 89.4 (ss_cold) | met |
 | accumulator OTA phase margin, reset | >= 55 deg | 75.9 (ss_cold) | met |
 | output OTA phase margin, DM / CM | >= 55 deg | 79.2 / 89.6 (ss_cold) | met |
-| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.033 % (ss_hot) | met |
+| wake-up: gain of a frame 5 us after PD release | within 1 % | 0.038 % (ss_hot) | met |
 | bias start-up | <= 5 us | 1.21 us (ss_cold) | met |
 | power-down current | <= 2 uA | 0.49 uA (ff_hot) | met |
 | active power, tt | <= 0.55 mW | 0.145 mW | met |
-| real-number model against transistors, conversion gain | within 2 % | 1.01 % (ff_hot); 0.35 to 1.01 | met |
+| real-number model against transistors, conversion gain | within 2 % | 1.00 % (ff_hot); 0.34 to 1.00 | met |
 | sequencer's self-checking bench around the model | 0 failures | 0 | met |
 | Icarus reset test, outputs unknown after reset | 0 | 0 | met |
 | sequencer through OpenROAD (sky130hd): routing violations | 0 | 0 | met |
 | setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 2.37 / 0.10 ns | met |
 | coupling from a 3000 e neighbour into this pixel's X (pair extracted) | <= 3 e (own, the specification's later work) | 0.024 e (ss_hot) | met |
 
-The project's own rows in the same run: accumulator steps against the droop law 0.61 to 0.69 %
-(<= 1 %, extracted core, with the plate reset); outputs between each PD release and the next FTRK
-at most 1.36 mV apart (<= 50 mV, ff_hot); SN's whole capacitance on the pixel alone 8.09 fF (<=
-8.2, ss_cold: the schematic's 6.2 fF plus the drawn 1.9 fF); peak current from VRST or VCM while
-VDD and the references come up in either order 4.2 uA (<= 10); a 2000 e frame after PD cut the
-frame before it at tick 250, 0.28 % from a settled frame (<= 1, ss_hot); a frame after 10 us of
-idle with CMFB #2's node leaking 2 nA, 0.053 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us
-after PD falls starts its frame at every corner; worst switch on-resistance 19.8 kOhm (<= 20,
-ss_cold), gf_acc's Cs path 16.5 kOhm and its plate-reset TGs 13.7 kOhm (<= 20), clamp 7.3 kOhm
-(<= 10); leakage drift over a frame 0.32 mV (<= 1); OTA gain over +-0.3 V differential 67.3 dB
-(>= 66, ss_hot); gf_core's supply 39.6 uA (<= 60, ff_hot); the model's own gain 95.5 to 98.4
-uV/e (90 to 150); gf_seq's registers unknown after reset 0. Each drawn cell alone ends with zero
-DRC errors (KLayout deck and Magic) and an LVS match. Planted faults: Ccl drawn with one unit of
-four is no longer caught (a listed miss: it edits the pixel's schematic, which the channel now
-runs extracted, so the model's block runs do not see it); caught are the start-up injector's switch tied off; a Cs unit
-count that the layout does not share and the summing-node pair crossed at gf_core's assembly
-(both by LVS); the neighbour's COL led up beside this pixel's pad (the pair's row, 119 to 131 e);
-in gf_seq, S2 rising on the edge where S1 falls and one flip-flop left out of reset.
+The project's own rows in the same run: accumulator steps against the droop law 0.61 to 0.69 % (<=
+1 %, extracted core, with the plate reset); outputs between each PD release and the next FTRK at
+most 1.32 mV apart (<= 50 mV, ff_hot); SN's whole capacitance on the pixel alone 8.09 fF (<= 8.2,
+ss_cold: the schematic's 6.2 fF plus the drawn 1.9 fF); peak current from VRST or VCM while VDD and
+the references come up in either order 4.2 uA (<= 10); a 2000 e frame after PD cut the frame before
+it at tick 250, 0.29 % from a settled frame (<= 1, ss_hot); a frame after 10 us of idle with CMFB
+#2's node leaking 2 nA, 0.054 % (<= 1, ff_hot); a START pulsed for one clock 5.00 us after PD falls
+starts its frame at every corner; worst switch on-resistance 19.8 kOhm (<= 20, ss_cold), gf_acc's
+Cs path 16.5 kOhm and its plate-reset TGs 13.7 kOhm (<= 20), clamp 7.3 kOhm (<= 10); leakage drift
+over a frame 0.32 mV (<= 1); OTA gain over +-0.3 V differential 67.3 dB (>= 66, ss_hot); gf_core's
+supply 39.6 uA (<= 60, ff_hot); the model's own gain 98.4 uV/e at tt (90 to 150; 95.5 to 98.4 over
+the corners in the model bench); gf_seq's registers unknown after reset 0. Each drawn cell alone
+ends with zero DRC errors (KLayout deck and Magic) and an LVS match. Planted faults, each caught:
+Ccl drawn with one unit of four, in the pixel's schematic and layout alike (the model's gain 49.6
+uV/e at tt); the start-up injector's switch tied off; a Cs unit count that the layout does not
+share and the summing-node pair crossed at gf_core's assembly (both by LVS); the neighbour's COL
+led up beside this pixel's pad (the pair's row, 119 to 131 e); in gf_seq, S2 rising on the edge
+where S1 falls and one flip-flop left out of reset.
+
+That `.ci/run` took 41 min wall and 295 CPU-minutes on 8 cores, over the CI's aim of 30 minutes
+and 200 CPU-minutes; its frames are most of it (design notes 46, `ci_time` on the pending list).
 
 The dark-frame pedestal is -21 to -34 mV (frame bench), from -2 mV before the plate reset: the
 reset TGs' charge reaches X at every S1 and ramps it, which the CMS weights do not cancel. It is
@@ -104,7 +104,8 @@ untrimmed and leaves the 3000 e swing inside the output range (design notes, 45)
 
 Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
 (`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and
-[`docs/crossings.md`](docs/crossings.md), outside CI.
+[`docs/crossings.md`](docs/crossings.md), outside CI. Both were run on earlier commits (309d9a6
+and 15755e0), before the plate reset and the drawn pixel, and not rerun since.
 
 Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):
 ngspice's transient is noiseless and it has no periodic noise analysis.

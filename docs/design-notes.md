@@ -390,7 +390,9 @@ Each design failure met while building, with its cause and its fix. Newest last.
     alone, after the threads and the step cap: 2516 s wall and 16,835 s of CPU (280 CPU-min),
     faults included. That is still over the 200 CPU-minutes: the frames themselves (ten mismatch
     samples, four corners, the model's own, six in the channel bench and six in the wakeup bench)
-    are most of it, and none of them is a figure that no row reads.
+    are most of it, and none of them is a figure that no row reads. The whole `.ci/run` of
+    97dcfca, with all of the above and reltol 1e-4: 41 min wall, 295 CPU-min, every configuration
+    SIGNOFF PASS. Not mended: the CI is still over its aim.
 47. **The planted Ccl slip stopped reaching the model.** It edited gf_pixel's schematic, and once
     the pixel ran extracted the model's block runs no longer saw it (model_gain 95.5 to 98.4 uV/e
     with and without it). Drawing it in `layout/gf_pixel.tcl` too took two tries. Dropping three
