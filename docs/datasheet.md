@@ -255,7 +255,7 @@ that arrives during the before-samples is subtracted by the before-samples after
 the droop, added by all eight after-samples, so its weight runs from -0.43 (just after the clamp
 opens) up to 1; charge during the after-samples misses the samples before it, so its weight falls
 to 0 by the last one. Charge in the reset slot is drained; charge in the clamp slot is stored by
-the clamp, except the part the column has not yet settled when the clamp opens (83 ns a time
+the clamp, except the part the column has not yet settled when the clamp opens (84 ns a time
 constant, at tt).
 
 | slot | ticks | weight |
@@ -265,11 +265,11 @@ constant, at tt).
 | release | 48, 49 | -0.43 |
 | before 1 | 50 to 65 | -0.43 to -0.29 |
 | before 2 | 66 to 81 | -0.29 to -0.14 |
-| before 3 | 82 to 97 | -0.14 to 0.02 |
+| before 3 | 82 to 97 | -0.14 to 0.01 |
 | before 4 | 98 to 113 | 0.02 to 0.19 |
 | before 5 | 114 to 129 | 0.19 to 0.37 |
 | before 6 | 130 to 145 | 0.37 to 0.56 |
-| before 7 | 146 to 161 | 0.57 to 0.78 |
+| before 7 | 146 to 161 | 0.56 to 0.77 |
 | before 8 | 162 to 177 | 0.78 to 1.00 |
 | hit | 178 to 193 | 1.00 |
 | after 1 | 194 to 209 | 0.90 to 1.00 |
@@ -292,20 +292,20 @@ parameters come from block runs, below).
 
 `make spectrum EVENTS=5000` runs the model on 5000 events of Mn K-alpha (5.9 keV) and K-beta
 (6.49 keV, one in eight), 3.65 eV a pair with the Fano factor 0.115, one event a frame at tick 180,
-seed 1, with the tt parameters of `make model CORNER=tt` on this tree (model gain 111.99 uV/e, as
-in the CI run's model bench; readout noise 16.2 e, the noise bench's estimate):
+seed 1, with the tt parameters of `make model CORNER=tt` on 97dcfca (model gain 98.39 uV/e, as
+in the CI run's model bench; readout noise 18.3 e, the noise bench's estimate):
 
 | figure | value |
 |---|---|
-| K-alpha peak | 5899.2 eV |
-| FWHM at K-alpha | 183.2 eV (+- 2.0 statistical) |
-| its parts: Fano, readout noise, root sum of squares | 117.2, 139.3, 182.1 eV |
-| K-alpha count (window mean +- 3 sigma, 5666 to 6133 eV) | 4333 of 4341 drawn |
-| K-beta peak, count | 6488.7 eV, 657 |
-| time | 1.2 s per 1000 events |
+| K-alpha peak | 5899.1 eV |
+| FWHM at K-alpha | 197.5 eV (+- 2.1 statistical) |
+| its parts: Fano, readout noise, root sum of squares | 117.2, 157.4, 196.3 eV |
+| K-alpha count (window mean +- 3 sigma, 5648 to 6151 eV) | 4334 of 4341 drawn |
+| K-beta peak, count | 6488.5 eV, 657 |
+| time | 2.6 s per 1000 events |
 
 With the arrival spread over all 339 ticks of the frame (`-random_tick`), the frame weights move
-most events off the peak: 445 K-alpha events stay in its window and the FWHM is 219 eV.
+most events off the peak: 449 K-alpha events stay in its window and the FWHM is 241 eV.
 
 ![Mn K spectrum through the model, tt](spectrum.png)
 
