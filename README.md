@@ -137,7 +137,7 @@ judges each figure against the specification's locked limits; **only a last line
 is signed off** (`SIGNOFF OPEN` means that all that fails is on the pending list).
 
     make channel CORNER=tt     # the whole channel on transistors with the sequencer in the loop; prints gain and INL
-    make test                  # every configuration in signoff/ through `signoff run`, whole (what CI runs)
+    make test                  # every configuration in signoff/ through `signoff run`, whole, side by side (what CI runs)
 
 Also: `make netlist` (xschem leaves to SPICE), `make layout` (the Magic Tcl scripts), `make core`
 (each drawn cell's sign-off, then the noise, loop and step benches on the extracted core at
