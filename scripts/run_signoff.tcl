@@ -8,10 +8,6 @@ if {[llength $configs] == 0} {
     puts "0 passed, 1 failed"
     exit 1
 }
-# channel first: it is the long pole, the others fill the cores it leaves idle
-set i [lsearch $configs signoff/channel.toml]
-if {$i > 0} { set configs [linsert [lreplace $configs $i $i] 0 signoff/channel.toml] }
-
 file mkdir build
 set t0 [clock seconds]
 set running 0
