@@ -95,8 +95,10 @@ share and the summing-node pair crossed at gf_core's assembly (both by LVS); the
 led up beside this pixel's pad (the pair's row, 119 to 131 e); in gf_seq, S2 rising on the edge
 where S1 falls and one flip-flop left out of reset.
 
-That `.ci/run` took 41 min wall and 295 CPU-minutes on 8 cores, over the CI's aim of 30 minutes
-and 200 CPU-minutes; its frames are most of it (design notes 46, `ci_time` on the pending list).
+That `.ci/run` took 41 min wall and 295 CPU-minutes on 8 cores; another on 8b4bf24, with the same
+circuits and decks, took 50 min and 355 CPU-minutes on the same machine. Both are over the CI's
+aim of 30 minutes and 200 CPU-minutes; the frames are most of it (design notes 46, `ci_time` on
+the pending list).
 
 The dark-frame pedestal is -21 to -34 mV (frame bench), from -2 mV before the plate reset: the
 reset TGs' charge reaches X at every S1 and ramps it, which the CMS weights do not cancel. It is

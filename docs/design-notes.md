@@ -392,7 +392,8 @@ Each design failure met while building, with its cause and its fix. Newest last.
     samples, four corners, the model's own, six in the channel bench and six in the wakeup bench)
     are most of it, and none of them is a figure that no row reads. The whole `.ci/run` of
     97dcfca, with all of the above and reltol 1e-4: 41 min wall, 295 CPU-min, every configuration
-    SIGNOFF PASS. Not mended: the CI is still over its aim.
+    SIGNOFF PASS; the `.ci/run` of 8b4bf24, same circuits and decks, on the same machine: 50 min,
+    355 CPU-min. Not mended: the CI is still over its aim.
 47. **The planted Ccl slip stopped reaching the model.** It edited gf_pixel's schematic, and once
     the pixel ran extracted the model's block runs no longer saw it (model_gain 95.5 to 98.4 uV/e
     with and without it). Drawing it in `layout/gf_pixel.tcl` too took two tries. Dropping three
