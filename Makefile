@@ -7,10 +7,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER     ?= tt
 CORNERS    := tt ss_cold ss_hot ff_hot
-LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa
+LEAVES     := gf_pixel gf_bias gf_ota gf_cmfb gf_acc gf_fa gf_vcm
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: gnuplot all build netlist seq layout channel corners mc crossings test core pixel model spectrum weights sequencer datasheet clean
+.PHONY: gnuplot all build netlist seq layout macro channel corners mc crossings test core pixel model spectrum weights sequencer datasheet clean
 
 all: netlist
 
@@ -33,20 +33,37 @@ $(SEQ_VVP): rtl/gf_seq.sv rtl/gf_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/gf_seq_cosim.sv rtl/gf_seq.sv
 
-# Drawn cells: one Magic Tcl script a cell, the kit's generators; gf_core.tcl redraws its leaves
-# in its own session, so build/layout/gf_core holds one consistent set of device cells.
+# Drawn cells: one Magic Tcl script a cell, the kit's generators; an assembly redraws its leaves
+# in its own session, so its folder holds one consistent set of device cells.
 .SECONDEXPANSION:
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := gf_ota gf_cmfb gf_acc gf_core gf_pixel gf_pixel_pair
+DRAWN    := gf_ota gf_cmfb gf_acc gf_core gf_pixel gf_pixel_pair gf_fa gf_bias gf_vcm gf_out gf_channel gf_channel_pair
+CORE_SRC := $(foreach c,gf_ota gf_cmfb gf_acc gf_core,layout/$(c).tcl)
+OUT_SRC  := $(foreach c,gf_fa gf_ota gf_cmfb gf_out,layout/$(c).tcl) layout/wires.tcl
+MACRO_SRC := $(CORE_SRC) $(OUT_SRC) $(foreach c,gf_pixel gf_bias gf_vcm gf_channel,layout/$(c).tcl)
 layout: $(foreach c,$(DRAWN),build/layout/$(c)/$(c).mag)
-build/layout/gf_core/gf_core.mag: $(foreach c,gf_ota gf_cmfb gf_acc gf_core,layout/$(c).tcl)
+build/layout/gf_core/gf_core.mag: $(CORE_SRC)
+build/layout/gf_out/gf_out.mag: $(OUT_SRC)
+build/layout/gf_channel/gf_channel.mag: $(MACRO_SRC)
+build/layout/gf_channel_pair/gf_channel_pair.mag: $(MACRO_SRC) layout/gf_channel_pair.tcl
 build/layout/gf_pixel_pair/gf_pixel_pair.mag: layout/gf_pixel.tcl
 build/layout/%.mag: layout/$$(notdir $$*).tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) layout/$(notdir $*).tcl </dev/null >build/layout/$(notdir $*).log 2>&1 || { tail -20 build/layout/$(notdir $*).log; exit 1; }
 	@test -s $@ || { echo "layout of $(notdir $*) not written"; tail -20 build/layout/$(notdir $*).log; exit 1; }
 
-build: netlist seq layout
+# The macro's GDS and LEF abstract (build/macro), from the macro's own Magic session
+MACRO_VIEWS := build/macro/gf_channel.gds build/macro/gf_channel.lef
+$(MACRO_VIEWS) &: build/layout/gf_channel/gf_channel.mag scripts/macro.tcl
+	$(MAGIC) scripts/macro.tcl </dev/null >build/macro.log 2>&1 || { tail -20 build/macro.log; exit 1; }
+	@for f in $(MACRO_VIEWS); do test -s $$f || { echo "$$f not written"; tail -20 build/macro.log; exit 1; }; done
+
+# GDS, LEF and a picture of the macro (docs/gf_channel.png)
+macro: $(MACRO_VIEWS)
+	$(PYTHON_EXE) scripts/layout_png.py build/macro/gf_channel.gds docs/gf_channel.png 900
+	@grep -E '^ *(SIZE|PIN|USE)' build/macro/gf_channel.lef
+
+build: netlist seq layout $(MACRO_VIEWS)
 
 # One bench at one corner, through signoff (it supplies models, corner, cells).
 CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel

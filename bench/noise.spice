@@ -25,7 +25,7 @@ rtk tk 0 1
 xbiasa vdd 0 0 vbna vbpa vcna vcpa gf_bias
 rvcma vcm vcm_pa 200
 xvcma vdd 0 vcm_pa vcma gf_vcm
-xfronta vdd 0 sna vrst on cola vbna xa 0 vcma gf_front
+xpixa vdd 0 sna vrst on cola vbna xa 0 vcma gf_pixel
 xcorea vdd 0 xa vcma accpa accna on 0 0 on 0 on 0 0 vbna vbpa vcna vcpa o1pa o1na o1pa o1na i1pa i1na cf1a
 + gf_core
 xsensa hv sna q0 gf_sensor
@@ -60,10 +60,10 @@ rdumc dmc 0 1k
 * ---- M: capacitors. M0 S1 off, M1 S1 on: X's capacitance, and Cs as their difference; M0 also
 * Cf (S2 on, I1P driven, ACCP read at L1N through the chopper); M2: Ch (flip-around tracking) ----
 xbiasm vdd 0 0 vbnm vbpm vcnm vcpm gf_bias
-xfrontm0 vdd 0 snm0 vrst on colm0 vbnm xm0 0 vcm gf_front
+xpixm0 vdd 0 snm0 vrst on colm0 vbnm xm0 0 vcm gf_pixel
 xcorem0 vdd 0 xm0 vcm accpm0 accnm0 0 on 0 0 0 on 0 0 vbnm vbpm vcnm vcpm o1pm0 o1nm0 l1pm0 l1nm0 i1pm0 i1nm0 cf1m0
 + gf_core
-xfrontm1 vdd 0 snm1 vrst on colm1 vbnm xm1 0 vcm gf_front
+xpixm1 vdd 0 snm1 vrst on colm1 vbnm xm1 0 vcm gf_pixel
 xcorem1 vdd 0 xm1 vcm accpm1 accnm1 on 0 0 on 0 on 0 0 vbnm vbpm vcnm vcpm o1pm1 o1nm1 o1pm1 o1nm1 i1pm1 i1nm1 cf1m1
 + gf_core
 vxm0 xm0 0 dc {vdd/2} ac 1
@@ -110,9 +110,9 @@ rxa xa vcma 1g noisy=0
 rsnm0 snm0 vrst 1g noisy=0
 rsnm1 snm1 vrst 1g noisy=0
 * held sink bias of the pixels (0.5 pF)
-rvbha xfronta.xpix.vbh vbna 1g noisy=0
-rvbhm0 xfrontm0.xpix.vbh vbnm 1g noisy=0
-rvbhm1 xfrontm1.xpix.vbh vbnm 1g noisy=0
+rvbha xpixa.vbh vbna 1g noisy=0
+rvbhm0 xpixm0.vbh vbnm 1g noisy=0
+rvbhm1 xpixm1.vbh vbnm 1g noisy=0
 * summing nodes (through the chopper: I1x = SUMx) to their ARST partners, 100 MOhm: 1 GOhm
 * failed the operating point (feedback resistive below 5 kHz, where the weights are small)
 rsump i1pb accpb 100meg noisy=0

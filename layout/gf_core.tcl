@@ -1,8 +1,12 @@
 # gf_core: gf_acc, OTA #1 and CMFB #1 placed and wired; the leaves are drawn in this session.
-set ::gf_outdir build/layout/gf_core
-file mkdir $::gf_outdir
-file delete {*}[glob -nocomplain -directory $::gf_outdir *.mag]
-foreach leaf {gf_acc gf_ota gf_cmfb} { source layout/$leaf.tcl }
+if {![info exists ::gf_outdir]} {
+    set ::gf_outdir build/layout/gf_core
+    file mkdir $::gf_outdir
+    file delete {*}[glob -nocomplain -directory $::gf_outdir *.mag]
+}
+foreach leaf {gf_acc gf_ota gf_cmfb} {
+    if {![file exists [file join $::gf_outdir $leaf.mag]]} { source layout/$leaf.tcl }
+}
 
 namespace eval ::gfcore {
 
@@ -146,4 +150,4 @@ writeall force gf_core
 cd $here
 }
 
-quit -noprompt
+if {$::gf_outdir eq "build/layout/gf_core"} { quit -noprompt }

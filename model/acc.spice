@@ -11,7 +11,7 @@ vhv hv 0 19.3
 vpd pd 0 0
 xbias vdd 0 pd vbn vbp vcn vcp gf_bias
 
-xfront vdd 0 sn vrst rstb col vbn x clamp vcm gf_front
+xpix vdd 0 sn vrst rstb col vbn x clamp vcm gf_pixel
 xsens hv sn q gf_sensor
 xcore vdd 0 x vcm accp accn s1 s2 sgn arst prst ca1 ca2 pd vbn vbp vcn vcp o1p o1n o1p o1n i1p i1n cf1 gf_core
 

@@ -9,9 +9,9 @@ xbias vdd 0 0 vbn vbp vcn vcp gf_bias
 
 * a: S1 off, S2 and ARST on, I1P driven: X's own capacitance, and Cf read at L1N through the chopper
 * b: S1 on: X's capacitance with Cs, whose difference from a is Cs
-xfra vdd 0 sna vrst on cola vbn xa 0 vcm gf_front
+xfra vdd 0 sna vrst on cola vbn xa 0 vcm gf_pixel
 xcora vdd 0 xa vcm accpa accna 0 on 0 0 0 on 0 0 vbn vbp vcn vcp o1pa o1na l1pa l1na i1pa i1na cf1a gf_core
-xfrb vdd 0 snb vrst on colb vbn xb 0 vcm gf_front
+xfrb vdd 0 snb vrst on colb vbn xb 0 vcm gf_pixel
 xcorb vdd 0 xb vcm accpb accnb on 0 0 on 0 on 0 0 vbn vbp vcn vcp o1pb o1nb o1pb o1nb i1pb i1nb cf1b gf_core
 vxa xa 0 dc {vdd/2} ac 1
 vxb xb 0 dc {vdd/2} ac 1
@@ -29,8 +29,8 @@ bcmb ncmb 0 v=(v(o1pb)+v(o1nb))/2 - v(vcm) + v(vbn)
 rcmb ncmb cf1b 1g noisy=0
 rsna sna vrst 1g noisy=0
 rsnb snb vrst 1g noisy=0
-rvbha xfra.xpix.vbh vbn 1g noisy=0
-rvbhb xfrb.xpix.vbh vbn 1g noisy=0
+rvbha xfra.vbh vbn 1g noisy=0
+rvbhb xfrb.vbh vbn 1g noisy=0
 roap o1pa vcm 1meg noisy=0
 roan o1na vcm 1meg noisy=0
 

@@ -16,7 +16,7 @@ vclamp clamp 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vq q 0 pwl(0 0 3u 0 3.001u {qe/1000})
 
 * S1 on: Cs on X, as at each sampling instant
-xfra vdd 0 sna vrst rstb cola vbn xa clamp vcm gf_front
+xfra vdd 0 sna vrst rstb cola vbn xa clamp vcm gf_pixel
 xaca vdd 0 xa vcm vcm vcm vcm vcm vcm vcm vdd 0 0 vdd 0 gf_acc
 xsna hv sna q gf_sensor
 

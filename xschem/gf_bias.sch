@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gf_bias: beta-multiplier bias (M = 4, res_high_po), unit 5 uA; VCN/VCP cascode gates; zero-current start-up; PD clamps. 12.3 uA total at tt (8.8 ss_cold .. 16.6 ff_hot), 0.04 uA in PD at ff_hot.} -200 -1300 0 0 0.4 0.4 {}
+T {gf_bias: beta-multiplier bias (M = 4, res_high_po_0p35 segments), unit 5 uA; VCN/VCP cascode gates; zero-current start-up; PD clamps. 12.2 uA total at tt (8.7 ss_cold .. 16.6 ff_hot), 0.04 uA in PD at ff_hot.} -200 -1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 lab=VBN}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
@@ -45,11 +45,20 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l25 lab=VBP}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l26 lab=nr}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l27 lab=VBN}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=R1 W=0.35 L=13.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 220 0 1 {name=l29 lab=nr}
-C {devices/lab_pin.sym} 400 280 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l31 lab=VSS}
-T {R1: res_high_po 0.35 x 13.5 um (~14.5 kOhm), 5.0 uA in M1 at tt; not xhigh_po (tool-notes)} 340 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 250 0 0 {name=R1a L=3.85 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 400 220 0 1 {name=l151 lab=nr}
+N 400 280 400 300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 330 0 0 {name=R1b L=3.85 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 330 0 0 {name=l152 lab=VSS}
+N 400 360 400 380 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 410 0 0 {name=R1c L=3.85 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 410 0 0 {name=l153 lab=VSS}
+C {devices/lab_pin.sym} 400 440 0 1 {name=l154 lab=VSS}
+T {R1a-c: 3 x 3.85 um = 14.4 kOhm at tt, heads included.
+Sets the beta multiplier's unit current (5.0 uA in M1).
+Drawn as the layout extracts it. high_po, because xhigh_po
+loses its tempco in ngspice.} 540 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=M5a L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -70 0 1 {name=l32 lab=VCN}
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=l33 lab=m5a}
@@ -92,16 +101,81 @@ C {devices/lab_pin.sym} 1420 770 0 1 {name=l60 lab=m6c}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l61 lab=ncs}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l62 lab=VCN}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1400 1050 0 0 {name=R2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1020 0 1 {name=l64 lab=ncs}
-C {devices/lab_pin.sym} 1400 1080 0 1 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 1380 1050 0 0 {name=l66 lab=VSS}
-T {R2: 0.35 x 250 um: 1.25 uA x R2 = mirror Vds ~ Vdsat + 0.1 V (0.21..0.34 V over corners; tracks I R1)} 1340 1095 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -1050 0 0 {name=R3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 -1080 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 2000 -1020 0 1 {name=l68 lab=pcs}
-C {devices/lab_pin.sym} 1980 -1050 0 0 {name=l69 lab=VSS}
-T {R3: 0.35 x 300 um: PMOS mirror |Vds| = Vdsat + 0.1 V (0.24..0.38 V over corners)} 1940 -1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1050 0 0 {name=R2a L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1050 0 0 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1400 1020 0 1 {name=l156 lab=ncs}
+N 1400 1080 1400 1100 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1130 0 0 {name=R2b L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1130 0 0 {name=l157 lab=VSS}
+N 1400 1160 1400 1180 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1210 0 0 {name=R2c L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1210 0 0 {name=l158 lab=VSS}
+N 1400 1240 1400 1260 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1290 0 0 {name=R2d L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1290 0 0 {name=l159 lab=VSS}
+N 1400 1320 1400 1340 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1370 0 0 {name=R2e L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1370 0 0 {name=l160 lab=VSS}
+N 1400 1400 1400 1420 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1450 0 0 {name=R2f L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1450 0 0 {name=l161 lab=VSS}
+N 1400 1480 1400 1500 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1530 0 0 {name=R2g L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1530 0 0 {name=l162 lab=VSS}
+N 1400 1560 1400 1580 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1610 0 0 {name=R2h L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1610 0 0 {name=l163 lab=VSS}
+N 1400 1640 1400 1660 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1690 0 0 {name=R2i L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1690 0 0 {name=l164 lab=VSS}
+N 1400 1720 1400 1740 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1770 0 0 {name=R2j L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 1770 0 0 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 1400 1800 0 1 {name=l166 lab=VSS}
+T {R2a-j: 10 x 24.1 um = 250 kOhm at tt. Its 1.25 uA holds
+the NMOS mirror's Vds in the cascode replica at Vdsat + 0.1 V
+(0.21 to 0.34 V over the corners), which gives VCN.} 1540 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1050 0 0 {name=R3a L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1050 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 2000 -1020 0 1 {name=l168 lab=pcs}
+N 2000 -1080 2000 -1100 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1130 0 0 {name=R3b L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1130 0 0 {name=l169 lab=VSS}
+N 2000 -1160 2000 -1180 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1210 0 0 {name=R3c L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1210 0 0 {name=l170 lab=VSS}
+N 2000 -1240 2000 -1260 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1290 0 0 {name=R3d L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1290 0 0 {name=l171 lab=VSS}
+N 2000 -1320 2000 -1340 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1370 0 0 {name=R3e L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1370 0 0 {name=l172 lab=VSS}
+N 2000 -1400 2000 -1420 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1450 0 0 {name=R3f L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1450 0 0 {name=l173 lab=VSS}
+N 2000 -1480 2000 -1500 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1530 0 0 {name=R3g L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1530 0 0 {name=l174 lab=VSS}
+N 2000 -1560 2000 -1580 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1610 0 0 {name=R3h L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1610 0 0 {name=l175 lab=VSS}
+N 2000 -1640 2000 -1660 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1690 0 0 {name=R3i L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1690 0 0 {name=l176 lab=VSS}
+N 2000 -1720 2000 -1740 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1770 0 0 {name=R3j L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1770 0 0 {name=l177 lab=VSS}
+N 2000 -1800 2000 -1820 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1850 0 0 {name=R3k L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1850 0 0 {name=l178 lab=VSS}
+N 2000 -1880 2000 -1900 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1930 0 0 {name=R3l L=24.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 -1930 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 2000 -1960 0 1 {name=l180 lab=VDD}
+T {R3a-l: 12 x 24.1 um = 300 kOhm at tt. Its 1.25 uA holds
+the PMOS mirror's |Vds| at Vdsat + 0.1 V (0.24 to 0.38 V
+over the corners), which gives VCP. Same segments as R2,
+so both share one array.} 2140 -1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=M8d L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -770 0 1 {name=l70 lab=m8c}
 C {devices/lab_pin.sym} 2020 -830 0 1 {name=l71 lab=pcs}
