@@ -25,8 +25,8 @@ Rsna sna vrst 1T noisy=0
 Rsnb snb vrst 1T noisy=0
 Rxa xa vcm 1g noisy=0
 Rxb xb vcm 1g noisy=0
-Rvbha xpair.xa.vbh vbn 1g noisy=0
-Rvbhb xpair.xb.vbh vbn 1g noisy=0
+Rvbha xpair.xa_vbh vbn 1g noisy=0
+Rvbhb xpair.xb_vbh vbn 1g noisy=0
 
 .control
 * one thread: ngspice's OpenMP default is two
@@ -36,8 +36,8 @@ let vsn_a = v(sna)
 let vcol_a = v(cola)
 let vx_a = v(xa)
 let vbn = v(vbn)
-let vbh_a = v(xpair.xa.vbh)
-let vbh_b = v(xpair.xb.vbh)
+let vbh_a = v(xpair.xa_vbh)
+let vbh_b = v(xpair.xb_vbh)
 echo "vsn_a = $&vsn_a"
 echo "vcol_a = $&vcol_a"
 echo "vx_a = $&vx_a"

@@ -24,7 +24,7 @@ proc build {} {
     # one VSS: both tap the substrate; VSS rings joined on metal4, VDD rings on metal5
     R metal4 [expr {$W-0.4}] 0.4 [expr {$W+0.4}] 2.4
     foreach x [list [expr {$W-4.0}] [expr {$W+4.0}]] { v4 $x 4.0 }
-    R metal5 [expr {$W-4.71}] 3.29 [expr {$W+4.71}] 4.71
+    R metal5 [expr {$W-4.71}] 3.2 [expr {$W+4.71}] 4.8
 
     # ports: A's, then B's, each on its macro's own pin shapes
     set k 1
