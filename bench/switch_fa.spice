@@ -1,8 +1,5 @@
-* switch_fa: gf_fa alone, on-resistance of the Ch path over VCM +- 0.3 V and the hold step
-* Ron is the drop across each TG over the current in its path, the far end at V + 10 mV and the
-* near end at V, with FTRK = FHLD = 1 (ACCx, track TG, Ch node, hold TG, OUTx, and the unity TG
-* from INx to OUTy). The hold step is the Ch node's move when FTRK falls with FHLD = 0 and both
-* plates' far sides (INx) held at VCM, printed for the P side and as the P minus N difference.
+gayfeather-cms switch_fa: gf_fa alone, Ch-path on-resistance over VCM +- 0.3 V, and the hold step
+* hold step: the Ch node's move as FTRK falls, INx held at VCM; P side and P minus N
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}

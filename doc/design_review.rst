@@ -93,7 +93,9 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - medium
      - Long decks shortened (sine clock, interpolated PSDs, reltol 1e-4, short idle); one
        ngspice thread a run, a 10 ns step cap on the frame decks, configurations side by side
-       (design notes 46)
+       (design notes 46). The whole macro extracted costs about what the partly drawn channel
+       did: one ``frame`` at tt on it took 204 s beside five other runs, against about 150 s
+       alone and 300 s in CI before
      - ``.ci/run`` prints its wall time and CPU-minutes; still over the aim (``ci_time`` on the
        pending list)
    * - R14
@@ -112,15 +114,17 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
        14.8 e, total at most 20.7 e
    * - R16
      - The pair's figure read at SN misses charge coupled onto X (4 fF along the shared edge
-       is 3 e)
+       is 3 e); the neighbouring macros' accumulator and output nodes move in step with a frame
      - high
-     - Read at X, v(X)/v(X'), with v(SN)/v(SN') beside it; the macro-level recheck waits for
-       the drawn macro
+     - Read at X, v(X)/v(X'), with v(SN)/v(SN') beside it; then two whole macros stepped as an
+       array places them, the neighbour's SN, ACCP/ACCN and OUTP/OUTN driven at a 3000 e
+       frame's swing, this macro's X, ACCP/ACCN and OUTP/OUTN read
      - ``pair`` on the extracted pair: 0.018 to 0.024 e at X, 0.010 to 0.013 e through SN;
        planted ``pair_col_beside_sn`` 119 to 131 e (caught). A first drawing with the pads
        side by side read 119 e, fixed by centring the pad (design notes 42); a transient frame
-       on it at tt read 119.9 e against the ``.ac`` bench's 119.4 e, and on the final pair zero
-       at its resolution of about 3 e
+       on it at tt read 119.9 e against the ``.ac`` bench's 119.4 e. ``macro_pair`` on the two
+       macros extracted together (``signoff/gf_channel.toml``): 4.2e-5 to 4.9e-5 e (bar 3 e).
+       The macro above, whose pin band faces this pad, was not simulated
    * - R17
      - VCM before VDD forward-biases every TG pfet on VCM (about 1.5 mA)
      - high
@@ -203,3 +207,35 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - medium
      - The bench feeds the model 1 ps late and parks it on a bad phase
      - planted ``seq_s2_early``
+   * - macro-1
+     - Drawn high-poly resistors extract as 0p35 segments with their own heads: the bias's
+       resistors 17 to 23 % high and its currents 15 to 30 % low, while LVS matched
+     - high
+     - The schematic writes the segments that the layout draws; M3 and M4 drawn whole (W = 2
+       halves fell in another model bin)
+     - ``signoff run signoff/gf_bias.toml``: extracted and schematic currents within 0.7 % at
+       every corner; start-up 0.58 to 1.22 us (design notes 48)
+   * - macro-2
+     - A margin column of the assembly ran through gf_out's bias pins once gf_fa grew 1.5 um:
+       VBN, VCN and VCMI of every block merged
+     - high
+     - The margin's columns start right of gf_out, whatever its width
+     - LVS of gf_channel (design notes 50)
+   * - macro-3
+     - The pixel pair bench held a node that the extraction does not have (``xa.vbh`` for
+       ``xa_vbh``), so the sink bias floated on leakage
+     - low
+     - Held on the extracted net's own name
+     - ``pair`` at tt: 0.021 e (design notes 49)
+   * - macro-4
+     - gf_fa's clock lines crossed its P and N straps unequally: the hold steps differed by 0.06
+       to 0.1 mV
+     - low
+     - p-gate lines in a gap on the cell's axis
+     - ``switch_fa``: 0.016 to 0.018 mV P minus N (design notes 52)
+   * - macro-5
+     - A bias line swapped between the two OTAs in the assembly would go unseen by any row
+     - medium
+     - LVS of the whole macro
+     - planted ``macro_bias_swapped`` (gf_out's VBN and VCN pins on each other's columns),
+       caught by LVS

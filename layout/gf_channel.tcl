@@ -213,6 +213,8 @@ proc build {} {
 
     # ---- supplies: VSS outer and VDD inner, metal4, down both sides and along the bottom; the
     # blocks' metal1 rails reach them through via stacks. No ring crosses the top: the pad sits there.
+    # Rings of 2 um: the frame bench draws at most 0.30 mA from VDD (tt, at a switch edge; 81 uA
+    # mean), far below what 2 um of metal 4 carries.
     set t 2.0
     R metal4 0.4 0.4 2.4 [expr {$H-0.4}]
     R metal4 [expr {$W-2.4}] 0.4 [expr {$W-0.4}] [expr {$H-0.4}]

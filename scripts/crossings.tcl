@@ -137,8 +137,8 @@ puts $f "# Crossings of supply, temperature and passives"
 puts $f ""
 puts $f "Each block's shortest bench, run once at the crossings of supply (1.62 to 1.98 V),\
 temperature (-40 to 85 C) and passive corners that the specification's ranges allow and the four\
-locked corners leave out. Cells as in signoff/channel.toml (gf_core, gf_ota and gf_cmfb extracted, the\
-rest schematic); no mismatch (`--samples 0`). A limit is that of a\
+locked corners leave out. Cells as in signoff/channel.toml (every block drawn and extracted, the whole\
+macro where a bench takes the channel); no mismatch (`--samples 0`). A limit is that of a\
 row of signoff/channel.toml or signoff/channel.limits.toml that bounds the figure; met or missed is\
 this script's reading of signoff's figures, not a sign-off. Crossings (d) and (e) run\
 sweeps/crossings.toml, which adds their two corners to the locked limits."

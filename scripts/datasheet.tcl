@@ -13,7 +13,8 @@ proc slurp {path} {
 
 # [[spec]] rows of the configurations: name -> {min max unit}
 set spec [dict create]
-foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.toml signoff/gf_pixel.toml signoff/gf_pixel_pair.toml} {
+foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.toml signoff/gf_pixel.toml signoff/gf_pixel_pair.toml
+              signoff/gf_fa.toml signoff/gf_bias.toml signoff/gf_vcm.toml signoff/gf_out.toml signoff/gf_channel.toml} {
     set name ""
     foreach line [split [slurp $toml] \n] {
         if {[string match {\[\[*} $line]} { set name ""; set inspec [string match {\[\[spec\]\]*} $line]; continue }
@@ -27,7 +28,7 @@ foreach toml {signoff/channel.limits.toml signoff/channel.toml signoff/gf_core.t
 
 # values.csv: row,where,value,unit,netlist
 set vals [dict create]
-foreach cfg {channel gf_core gf_pixel gf_pixel_pair} {
+foreach cfg {channel gf_core gf_pixel gf_pixel_pair gf_fa gf_bias gf_vcm gf_out gf_channel} {
     set csv $out/$cfg/spec/values.csv
     foreach line [lrange [split [string trim [slurp $csv]] \n] 1 end] {
         lassign [csv::split $line] row where value
@@ -56,32 +57,38 @@ proc limit {row} {
 
 # parameter, row, netlist
 set table {
-    {"conversion gain, differential" gain "pixel, core extracted"}
-    {"gain mismatch, sigma/mean (10 samples, tt)" gain_sigma "pixel, core extracted"}
-    {"INL, 100 to 3000 e, of 3000 e" inl "pixel, core extracted"}
-    {"input-referred noise, estimate" noise "pixel, core extracted"}
-    {"active power" power "pixel, core extracted"}
-    {"power-down current" pd_current "pixel, core extracted"}
-    {"wake-up: frame 5 us after PD release, gain error" wakeup "pixel, core extracted"}
-    {"bias start-up, to 1 % of settled current" startup "schematic"}
+    {"conversion gain, differential" gain "macro extracted"}
+    {"gain mismatch, sigma/mean (10 samples, tt)" gain_sigma "macro extracted"}
+    {"INL, 100 to 3000 e, of 3000 e" inl "macro extracted"}
+    {"input-referred noise, estimate" noise "macro extracted"}
+    {"active power" power "macro extracted"}
+    {"power-down current" pd_current "macro extracted"}
+    {"wake-up: frame 5 us after PD release, gain error" wakeup "macro extracted"}
+    {"bias start-up, to 1 % of settled current" startup "bias extracted"}
     {"OTA #1 phase margin, DM, accumulate phase" pm_acc "core extracted"}
     {"OTA #1 phase margin, CM" pm_acc_cm "core extracted"}
     {"OTA #1 phase margin, reset" pm_acc_rst "core extracted"}
-    {"OTA #2 phase margin, DM" pm_out "OTA extracted"}
-    {"OTA #2 phase margin, CM" pm_out_cm "OTA extracted"}
+    {"OTA #2 phase margin, DM" pm_out "gf_out, core extracted"}
+    {"OTA #2 phase margin, CM" pm_out_cm "gf_out, core extracted"}
     {"OTA DC gain over +-0.3 V differential" ota_gain "OTA extracted"}
     {"gf_core supply current" ota_current "core extracted"}
-    {"switch Ron, clamp" switch_ron_clamp "schematic"}
-    {"switch Ron, Ch path and CMFB" switch_ron "schematic"}
+    {"switch Ron, clamp" switch_ron_clamp "pixel extracted"}
+    {"switch Ron, Ch path and CMFB" switch_ron "extracted"}
     {"switch Ron, Cs path" switch_ron_acc "extracted"}
-    {"leakage drift over a frame, X and Ch" switch_drift "schematic"}
+    {"leakage drift over a frame, X and Ch" switch_drift "extracted"}
     {"leakage drift over a frame, summing nodes" switch_drift_sum "extracted"}
-    {"frame after 10 us idle, 2 nA from CMFB #2, gain error" idle_gain "pixel, core extracted"}
-    {"frame after a mid-frame PD, gain error" pd_midframe "pixel, core extracted"}
-    {"reference current while supplies come up" ref_current "pixel, core extracted"}
-    {"outputs from PD release to the first FTRK, abs(OUTP - OUTN)" wake_out "pixel, core extracted"}
+    {"frame after 10 us idle, 2 nA from CMFB #2, gain error" idle_gain "macro extracted"}
+    {"frame after a mid-frame PD, gain error" pd_midframe "macro extracted"}
+    {"reference current while supplies come up" ref_current "macro extracted"}
+    {"outputs from PD release to the first FTRK, abs(OUTP - OUTN)" wake_out "macro extracted"}
     {"SN's whole capacitance, pixel alone" pixel_sn_cap "pixel extracted"}
     {"coupling from a 3000 e neighbour, at X" pair_coupling "pair extracted"}
+    {"coupling from the neighbouring macro, 3000 e" macro_coupling "two macros extracted"}
+    {"conversion gain, the macro's own configuration" macro_gain "macro extracted"}
+    {"flip-around Ch-path Ron, gf_fa alone" fa_switch_alone "gf_fa extracted"}
+    {"bias start-up, gf_bias alone" bias_startup_alone "gf_bias extracted"}
+    {"VCM path on-resistance, gf_vcm alone" vcm_ron "gf_vcm extracted"}
+    {"OTA #2 phase margin, gf_out's own configuration" out_pm "gf_out extracted"}
     {"accumulator steps against the droop law" acc_steps "core extracted"}
     {"model gain" model_gain "model"}
     {"model against transistors, gain" model "model"}

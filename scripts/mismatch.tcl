@@ -224,7 +224,7 @@ puts $f ""
 puts $f "# Mismatch at the typical corner"
 puts $f ""
 puts $f "The benches that matching moves, each run under $samples fixed-seed mismatch samples (seeds 1 to $samples) at tt\
-(1.8 V, 25 C), with the drawn cells (gf_core, gf_ota, gf_cmfb) extracted and the rest schematic, and once without mismatch. For each figure: the run without\
+(1.8 V, 25 C), with every block drawn and extracted (the whole macro where a bench takes the channel), and once without mismatch. For each figure: the run without\
 mismatch, the mean and sigma (n - 1) of the samples, and the worst sample (against a row, the one\
 with the least margin; with no row, the one farthest from the mean). A row without samples is held\
 to every sample by this script; a row with samples shows signoff's statistic from values.csv. Not a sign-off."

@@ -41,19 +41,28 @@ W = sum over the eight after-samples of (1 - k)^(i - 1).
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| SN | analog in | the pixel's sense node (bonded diode) |
-| VRST | reference in | reset level, 1.3 V from the host |
-| VCM | reference in | output common mode, VDD / 2 from the host |
-| PD | in | power-down, active high, asynchronous |
-| RSTB, CLAMP, ARST, PRST, S1, S2, SGN | in | pixel reset (low), clamp, accumulator reset, plate reset, sample, transfer, chopper sign |
-| CA1, CA2, CB1, CB2 | in | refresh phases of CMFB #1 and #2 |
-| FTRK, FHLD | in | flip-around track and hold |
-| OUTP, OUTN | analog out | differential output, into up to 1 pF each |
-| clk, rst_n, start | in (gf_seq) | 16 MHz clock, reset (low), frame request |
-| ready, valid | out (gf_seq) | a START is taken; the output may be sampled |
+The macro is 223.9 x 238.5 um. Every signal and reference pin leaves the bottom edge, where the
+column's sequencer and buffers sit; x is the pin's centre from the macro's left edge. The supplies
+are metal-4 rings down both sides and along the bottom (VSS outside, VDD inside, 2 um each), and
+SN is the bond pad at the top. The LEF abstract (`make macro`) gives each pin with its use and the
+rest of the macro as obstructions.
+
+| pin | direction | function | edge, layer | x (um) |
+|---|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | left, right and bottom rings, metal 4 | 3.0 to 5.0 (left) |
+| VSS | supply | ground | left, right and bottom rings, metal 4 | 0.4 to 2.4 (left) |
+| SN | analog in | the pixel's sense node (bonded diode) | top, metal 5 pad 4 x 4 um | 31.2 (y 235.2) |
+| VRST | reference in | reset level, 1.3 V from the host | bottom, metal 3 | 10.0 |
+| VCM | reference in | output common mode, VDD / 2 from the host | bottom, metal 2 | 209.1 |
+| PD | in | power-down, active high, asynchronous | bottom, metal 2 | 214.7 |
+| PRST, S1, S2, SGN, ARST | in | plate reset, sample, transfer, chopper sign, accumulator reset | bottom, metal 3 | 6.0, 6.8, 7.6, 8.4, 9.2 |
+| RSTB, CLAMP | in | pixel reset (low), clamp | bottom, metal 3 | 10.8, 11.6 |
+| CA1, CA2 | in | refresh phases of CMFB #1 | bottom, metal 2 | 144.1, 148.1 |
+| CB1, CB2 | in | refresh phases of CMFB #2 | bottom, metal 2 | 217.1, 217.9 |
+| FTRK, FHLD | in | flip-around track and hold | bottom, metal 2 | 215.5, 216.3 |
+| OUTP, OUTN | analog out | differential output, into up to 1 pF each | bottom, metal 2 | 213.9, 213.1 |
+| clk, rst_n, start | in (gf_seq) | 16 MHz clock, reset (low), frame request | gf_seq's own block | |
+| ready, valid | out (gf_seq) | a START is taken; the output may be sampled | gf_seq's own block | |
 
 gf_seq drives the phase pins; READY and VALID go to the host.
 
@@ -116,20 +125,21 @@ meanwhile, so both CMFB loops converge before the frame's own reset.
 The bias start-up after PD falls (startup bench, its second case: each probe current over its
 settled value): every current stays within 1 % from 1.22 us at the worst (ss_cold, the start-up
 row's worst of a supply ramp and a PD release), long before the START at +5 us. The frame that
-START begins has its gain within 0.0009 to 0.038 % of a settled frame's (wakeup bench; the table
-below). A power-down in the middle of a frame leaves the next frame within 0.29 % of a settled
+START begins has its gain within 0.004 to 0.012 % of a settled frame's (wakeup bench; the table
+below). A power-down in the middle of a frame leaves the next frame within 0.49 % of a settled
 one, since S1 empties Cs in every frame's reset. From each PD release to the next FTRK the outputs
-stay parked: at most 1.3 mV apart (the flip-around held, its Ch emptied in PD). Plot by
+stay parked: at most 10.3 mV apart (the flip-around held, its Ch emptied in PD; the drawn
+flip-around is a few femtofarads off symmetric, design notes 54). Plot by
 `scripts/plots.tcl` (`make datasheet`) from the run named under the table.
 
 ## Electrical characteristics
 
 The channel's rows run in ngspice with every analog block on transistors and gf_seq in the loop
-(Icarus through d_cosim). "Pixel, core extracted": the pixel (with its bond pad), gf_core
-(gf_acc, OTA #1, CMFB #1) and OTA #2 with CMFB #2 run from their Magic extraction (capacitance
-only), the bias and the flip-around switches as schematics. The noise bench runs the drawn pixel
-too, so its front-end line covers the pad and the pixel's wiring, beyond what the noise row of the
-specification asks (a schematic front end). "Model": the real-number model with its parameters from block
+(Icarus through d_cosim). "Macro extracted": the whole macro from its Magic extraction
+(capacitance only), flat, every block and the wiring between them; a bench that takes one block
+alone runs that block extracted. The noise bench runs the drawn pixel too, so its front-end line
+covers the pad and the pixel's wiring, beyond what the noise row of the specification asks (a
+schematic front end). "Model": the real-number model with its parameters from block
 runs at the same corner. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_hot (1.98 V, 85 C).
 
@@ -145,40 +155,46 @@ The model's parameter table has no noise line: in CI the model bench leaves its 
 (the comparison runs the model noiseless), and `make model` adds it for the spectrum.
 
 <!-- begin table -->
-<!-- generated by scripts/datasheet.tcl from the .ci/run of 97dcfca (clean clone): do not edit by hand -->
-Electrical characteristics over the four corners, from the .ci/run of 97dcfca (clean clone). A limit marked (own) is the project's, not the specification's.
+<!-- generated by scripts/datasheet.tcl from signoff run of every configuration on commit ff5917f: do not edit by hand -->
+Electrical characteristics over the four corners, from signoff run of every configuration on commit ff5917f. A limit marked (own) is the project's, not the specification's.
 
 | parameter | min | typ (tt) | max | limit | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| conversion gain, differential | 96.07 | 99.34 | 99.34 | 90 to 150 | uV/e | pixel, core extracted | met |
-| gain mismatch, sigma/mean (10 samples, tt) |  | 0.0022 |  | <= 0.01 |  | pixel, core extracted | met |
-| INL, 100 to 3000 e, of 3000 e | 0.0046 | 0.011 | 0.025 | <= 0.5 | % | pixel, core extracted | met |
-| input-referred noise, estimate | 18.30 | 18.31 | 20.69 | <= 30 | e rms | pixel, core extracted | met |
-| active power |  | 0.145 |  | <= 0.55 | mW | pixel, core extracted | met |
-| power-down current | 0.00018 | 0.0029 | 0.488 | <= 2 | uA | pixel, core extracted | met |
-| wake-up: frame 5 us after PD release, gain error | 0.00086 | 0.00086 | 0.038 | <= 1 | % | pixel, core extracted | met |
-| bias start-up, to 1 % of settled current | 0.601 | 0.833 | 1.215 | <= 5 | us | schematic | met |
-| OTA #1 phase margin, DM, accumulate phase | 83.48 | 87.22 | 87.38 | >= 55 | deg | core extracted | met |
-| OTA #1 phase margin, CM | 89.41 | 89.83 | 89.86 | >= 55 | deg | core extracted | met |
-| OTA #1 phase margin, reset | 75.94 | 84.51 | 84.83 | >= 55 | deg | core extracted | met |
-| OTA #2 phase margin, DM | 79.16 | 86.54 | 87.29 | >= 55 | deg | OTA extracted | met |
-| OTA #2 phase margin, CM | 89.55 | 89.87 | 89.89 | >= 55 | deg | OTA extracted | met |
+| conversion gain, differential | 95.76 | 99.12 | 99.12 | 90 to 150 | uV/e | macro extracted | met |
+| gain mismatch, sigma/mean (10 samples, tt) |  | 0.0023 |  | <= 0.01 |  | macro extracted | met |
+| INL, 100 to 3000 e, of 3000 e | 0.0078 | 0.009 | 0.02 | <= 0.5 | % | macro extracted | met |
+| input-referred noise, estimate | 18.29 | 18.32 | 20.69 | <= 30 | e rms | macro extracted | met |
+| active power |  | 0.146 |  | <= 0.55 | mW | macro extracted | met |
+| power-down current | 0.00018 | 0.0029 | 0.488 | <= 2 | uA | macro extracted | met |
+| wake-up: frame 5 us after PD release, gain error | 0.004 | 0.01 | 0.012 | <= 1 | % | macro extracted | met |
+| bias start-up, to 1 % of settled current | 0.584 | 0.838 | 1.222 | <= 5 | us | bias extracted | met |
+| OTA #1 phase margin, DM, accumulate phase | 83.41 | 87.2 | 87.37 | >= 55 | deg | core extracted | met |
+| OTA #1 phase margin, CM | 89.42 | 89.84 | 89.88 | >= 55 | deg | core extracted | met |
+| OTA #1 phase margin, reset | 75.85 | 84.48 | 84.81 | >= 55 | deg | core extracted | met |
+| OTA #2 phase margin, DM | 78.63 | 86.36 | 87.13 | >= 55 | deg | gf_out, core extracted | met |
+| OTA #2 phase margin, CM | 89.57 | 89.89 | 89.92 | >= 55 | deg | gf_out, core extracted | met |
 | OTA DC gain over +-0.3 V differential | 67.30 | 73.21 | 73.21 | >= 66 (own) | dB | OTA extracted | met |
-| gf_core supply current | 20.54 | 28.88 | 39.61 | <= 60 (own) | uA | core extracted | met |
-| switch Ron, clamp | 1.306 | 2.044 | 7.260 | <= 10 (own) | kOhm | schematic | met |
-| switch Ron, Ch path and CMFB | 3.210 | 5.163 | 19.75 | <= 20 (own) | kOhm | schematic | met |
+| gf_core supply current | 20.60 | 29.09 | 40.02 | <= 60 (own) | uA | core extracted | met |
+| switch Ron, clamp | 1.306 | 2.044 | 7.260 | <= 10 (own) | kOhm | pixel extracted | met |
+| switch Ron, Ch path and CMFB | 3.210 | 5.163 | 19.75 | <= 20 (own) | kOhm | extracted | met |
 | switch Ron, Cs path | 2.711 | 4.318 | 16.48 | <= 20 (own) | kOhm | extracted | met |
-| leakage drift over a frame, X and Ch | 6e-06 | 4.8e-5 | 0.026 | <= 1 (own) | mV | schematic | met |
+| leakage drift over a frame, X and Ch | 6e-06 | 4.8e-5 | 0.026 | <= 1 (own) | mV | extracted | met |
 | leakage drift over a frame, summing nodes | 3.2e-06 | 0.00058 | 0.315 | <= 1 (own) | mV | extracted | met |
-| frame after 10 us idle, 2 nA from CMFB #2, gain error | 0.025 | 0.025 | 0.054 | <= 1 (own) | % | pixel, core extracted | met |
-| frame after a mid-frame PD, gain error | 0.190 | 0.214 | 0.290 | <= 1 (own) | % | pixel, core extracted | met |
-| reference current while supplies come up | 4.017 | 4.141 | 4.164 | <= 10 (own) | uA | pixel, core extracted | met |
-| outputs from PD release to the first FTRK, abs(OUTP - OUTN) | 0.644 | 1.014 | 1.316 | <= 50 (own) | mV | pixel, core extracted | met |
+| frame after 10 us idle, 2 nA from CMFB #2, gain error | 0.012 | 0.017 | 0.042 | <= 1 (own) | % | macro extracted | met |
+| frame after a mid-frame PD, gain error | 0.326 | 0.479 | 0.488 | <= 1 (own) | % | macro extracted | met |
+| reference current while supplies come up | 4.830 | 5.378 | 5.926 | <= 10 (own) | uA | macro extracted | met |
+| outputs from PD release to the first FTRK, abs(OUTP - OUTN) | 7.849 | 8.934 | 10.33 | <= 50 (own) | mV | macro extracted | met |
 | SN's whole capacitance, pixel alone | 7.875 | 7.975 | 8.091 | <= 8.2 (own) | fF | pixel extracted | met |
 | coupling from a 3000 e neighbour, at X | 0.018 | 0.021 | 0.024 | <= 3 (own) | e | pair extracted | met |
+| coupling from the neighbouring macro, 3000 e | 4.2e-05 | 4.7e-5 | 4.9e-05 | <= 3 (own) | e | two macros extracted | met |
+| conversion gain, the macro's own configuration |  | 99.07 |  | 90 to 150 (own) | uV/e | macro extracted | met |
+| flip-around Ch-path Ron, gf_fa alone | 2.708 | 4.319 | 16.43 | <= 20 (own) | kOhm | gf_fa extracted | met |
+| bias start-up, gf_bias alone | 0.584 | 0.838 | 1.222 | <= 5 (own) | us | gf_bias extracted | met |
+| VCM path on-resistance, gf_vcm alone | 0.100 | 0.163 | 0.801 | <= 1.0 (own) | kOhm | gf_vcm extracted | met |
+| OTA #2 phase margin, gf_out's own configuration | 78.63 | 86.36 | 87.13 | >= 55 (own) | deg | gf_out extracted | met |
 | accumulator steps against the droop law | 0.611 | 0.626 | 0.693 | <= 1 (own) | % | core extracted | met |
-| model gain |  | 98.39 |  | 90 to 150 (own) | uV/e | model | met |
-| model against transistors, gain | 0.340 | 0.954 | 1.003 | <= 2 | % | model | met |
+| model gain |  | 98.26 |  | 90 to 150 (own) | uV/e | model | met |
+| model against transistors, gain | 0.05 | 0.865 | 0.910 | <= 2 | % | model | met |
 | sequencer bench around the model, failures |  | 0 |  | <= 0 |  | logic, Icarus | met |
 | reset test, outputs unknown after reset |  | 0 |  | <= 0 |  | logic, Icarus | met |
 | reset test, registers unknown after reset |  | 0 |  | <= 0 (own) |  | logic, Icarus | met |
@@ -190,21 +206,21 @@ Noise lines (estimate: .noise on each phase with the CMS weights, plus kT/C), fr
 
 | line, e rms at SN | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| front end (follower, sink, clamp, switches) | 13.73 | 12.70 | 14.53 | 14.84 |
-| OTA #1 in the transfers | 7.728 | 10.45 | 10.91 | 7.481 |
-| Cs kT/C, 16 samples | 8.492 | 7.211 | 8.906 | 9.870 |
-| OTA #1 at the flip-around's sampling | 1.825 | 1.881 | 2.266 | 1.874 |
-| clamp and reset residue | 1.580 | 1.340 | 1.671 | 1.827 |
+| front end (follower, sink, clamp, switches) | 13.74 | 12.70 | 14.55 | 14.87 |
+| OTA #1 in the transfers | 7.727 | 10.45 | 10.91 | 7.479 |
+| Cs kT/C, 16 samples | 8.487 | 7.207 | 8.901 | 9.865 |
+| OTA #1 at the flip-around's sampling | 1.804 | 1.864 | 2.246 | 1.854 |
+| clamp and reset residue | 1.580 | 1.340 | 1.671 | 1.828 |
 | plate reset kT/Cs | 2.049 | 1.738 | 2.162 | 2.373 |
-| ARST kT/Cf | 1.537 | 1.321 | 1.625 | 1.770 |
-| flip-around kT/Ch | 1.238 | 1.059 | 1.302 | 1.434 |
-| OTA #2 | 1.075 | 1.085 | 1.266 | 1.168 |
-| total (rss) | 18.31 | 18.30 | 20.69 | 19.82 |
+| ARST kT/Cf | 1.536 | 1.321 | 1.624 | 1.769 |
+| flip-around kT/Ch | 1.198 | 1.030 | 1.266 | 1.382 |
+| OTA #2 | 1.088 | 1.101 | 1.281 | 1.184 |
+| total (rss) | 18.32 | 18.29 | 20.69 | 19.83 |
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| dark-frame pedestal, mV | -25.49 | -21.30 | -22.28 | -33.50 |
-| output ripple over VALID, uV p-p | 57.30 | 86.20 | 66.90 | 28.30 |
+| dark-frame pedestal, mV | -25.29 | -21.28 | -22.26 | -33.03 |
+| output ripple over VALID, uV p-p | 807.9 | 547.3 | 543.5 | 928.1 |
 
 The real-number model's parameters, from the model bench's block runs at each corner of the same run:
 
@@ -213,17 +229,17 @@ The real-number model's parameters, from the model bench's block runs at each co
 | c_sens_ff | 10.40 | 10.40 | 10.40 | 10.40 | bench sensor, 10.4 fF at 18 V |
 | v_sens0 | 18.00 | 18.00 | 18.00 | 18.00 | bench sensor |
 | v_sens | 17.98 | 17.99 | 17.98 | 17.98 | pixel block: V(HV) - V(SN) after reset |
-| c_pix_ff | 3.772 | 3.767 | 3.815 | 3.806 | pixel block: 2000 e over the SN step, less the sensor's C(V) |
+| c_pix_ff | 3.772 | 3.767 | 3.816 | 3.807 | pixel block: 2000 e over the SN step, less the sensor's C(V) |
 | a_sf | 0.823 | 0.829 | 0.816 | 0.815 | pixel block: COL step over SN step |
-| r_on | 0.928 | 0.928 | 0.926 | 0.927 | accumulator block: (1 - k) times X's step over COL's |
-| k_droop | 0.068 | 0.068 | 0.07 | 0.069 | accumulator block: X's decay over 16 samples |
-| tau_col_ns | 84.20 | 95.06 | 111.7 | 70.72 | pixel block: X to 63 % of its step, S1 on |
+| r_on | 0.929 | 0.929 | 0.927 | 0.927 | accumulator block: (1 - k) times X's step over COL's |
+| k_droop | 0.068 | 0.069 | 0.07 | 0.069 | accumulator block: X's decay over 16 samples |
+| tau_col_ns | 84.08 | 94.92 | 111.1 | 70.61 | pixel block: X to 63 % of its step, S1 on |
 | cs_ff | 309.6 | 345.8 | 349.2 | 273.6 | capacitor block: Cs at 401 kHz |
 | cf_ff | 324.5 | 371.6 | 371.8 | 281.4 | capacitor block: Cf at 401 kHz |
 | settle_s2 | 0.942 | 0.954 | 0.951 | 0.938 | accumulator block: step gain over 2 Cs / Cf |
-| a_fa | 1.000 | 1.000 | 1.000 | 1.000 | flip-around block: output over a 0.2 V input step |
-| ped_acc_mv | -26.53 | -21.24 | -22.15 | -35.79 | accumulator block: dark sum after 16 transfers |
-| ped_fa_mv | -0.0053 | -0.0051 | -0.006 | -0.0038 | flip-around block: output at zero input |
+| a_fa | 0.999 | 0.998 | 1.003 | 0.998 | flip-around block: output over a 0.2 V input step |
+| ped_acc_mv | -26.55 | -21.25 | -22.17 | -35.81 | accumulator block: dark sum after 16 transfers |
+| ped_fa_mv | -0.311 | -0.270 | -1.166 | -0.361 | flip-around block: output at zero input |
 <!-- end table -->
 
 ## The pixel and its neighbour
@@ -311,11 +327,32 @@ most events off the peak: 449 K-alpha events stay in its window and the FWHM is 
 
 ## Layout
 
-![gf_core as drawn](gf_core.png)
+![the macro as drawn: the pixel top left with its pad, gf_vcm and gf_bias over gf_out on the right,
+gf_core along the bottom over the pin band, the supply rings down both sides](gf_channel.png)
 
-gf_core (gf_acc, OTA #1 and CMFB #1), drawn in Magic Tcl with the kit's device generators:
-176.7 x 67.6 um, of which gf_acc 91.3 x 66.6 um with the plate-reset switches. gf_pixel is
-50.4 x 148.5 um, most of it the 4 pF clamp capacitor and the 6 pF column band limit; the pair is
-100.8 x 155.5 um. Each has zero DRC errors (KLayout deck and Magic) and an LVS match, alone
-(`signoff run` on each one's configuration). The bias, the flip-around switches and their assembly into the channel are
-not drawn yet; the sequencer's place-and-route (OpenROAD, sky130hd) has 278 cells.
+The whole channel is one hard macro, 223.9 x 238.5 um, drawn in Magic Tcl with the kit's device
+generators (`layout/gf_channel.tcl`, one script a block below it). The pixel sits top left, with
+its pad where gf_pixel puts it; gf_core runs along the bottom, its X input right under the pixel's
+clamp capacitor, so X's route is 15 um of metal 3 that no phase line runs beside. gf_out (the
+flip-around, OTA #2 and CMFB #2) sits right of the pixel, and gf_vcm and gf_bias above it. A band
+between the rows carries X, VCMI, the accumulator outputs and the pixel's lines; the right margin
+carries the bias lines, the outputs and gf_out's phases down to the bottom edge, one metal-2 column
+a net, with the bias columns between the quiet VCM columns and the outputs. The bias lines cross the
+phase lines only at right angles and are not shielded. The supply rings are 2 um of metal 4;
+the frame bench on the extracted macro draws at most 0.30 mA from VDD at tt, at a switch edge,
+against a mean of 81 uA (a copy of the `frame` deck of the gf_channel run that also measures
+i(vdd)), far inside what 2 um of metal 4 carries.
+
+The outline sets the pixel pitch: 223.9 um across and 238.5 um along the column, as an array
+steps one macro a pixel. Two macros stepped side by side (`signoff/gf_channel.toml`, the left
+neighbour's right margin against this macro's pixel) couple 4.2e-5 to 4.9e-5 e into this one for
+a 3000 e event in the neighbour, from `.ac` on the two macros extracted together with the
+neighbour's SN, ACCP/ACCN and OUTP/OUTN as aggressors at a frame's swing, against a bar of 3 e.
+Stepping puts the neighbour's pixel a whole macro away, so its own moving nets, not its pixel,
+are the ones beside this pixel. The macro above, whose pin band faces this macro's pad, was not
+simulated.
+
+Each block ends its own sign-off with zero DRC errors (KLayout deck and Magic) and an LVS match:
+gf_pixel 50.4 x 148.5 um, gf_core 176.5 x 67.6 um, gf_out 146.9 x 67.6 um (gf_fa 61.7 x 42.5 um),
+gf_bias 57.0 x 31.6 um, gf_vcm 50.4 x 30.0 um; so do the macro and the stepped pair. The sequencer's
+place-and-route (OpenROAD, sky130hd) has 278 cells and stays its own block, one for each column.

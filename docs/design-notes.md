@@ -404,3 +404,52 @@ Each design failure met while building, with its cause and its fix. Newest last.
     MIM plate and two nfets). The patch now keeps that unit's place with a via from the COL plane
     to the route. LVS matches on the patched copy, and the model's gain at tt reads 49.6 uV/e
     (bar 90).
+
+## The macro drawn
+
+48. **The drawn bias resistors read 17 to 23 % high.** Magic extracts a drawn high-poly resistor
+    as `res_high_po_0p35` segments, each with its own heads (about 590 Ohm), while the schematic
+    had one `res_high_po` of the summed length. LVS compares lengths only, so it matched, and the
+    extracted bias currents came out 15 to 30 % low (the PMOS mirror 4.82 against 3.38 uA at tt).
+    The schematic now writes R1, R2 and R3 as the segments that the layout draws (3 x 3.85 um,
+    10 x 24.1 um and 12 x 24.1 um of the 0p35 model), sized for the designed 5.0 uA unit current.
+    A second part of the error was layout: M3 and M4 (W = 4) had been drawn as two W = 2 halves
+    for an ABBA interleave, and W = 2 falls in another model bin (the mirror alone 15 % low). They
+    are single W = 4 devices now, side by side over M1; the interleave is given up. Extracted and
+    schematic currents agree within 0.7 % at every corner (`signoff/gf_bias.toml`).
+49. **The pair bench's sink-bias holds never reached their node.** `bench/pair.spice` held
+    `xpair.xa.vbh`, but the extracted pair names the net `xa_vbh`, so ngspice made a new node on a
+    lone resistor and the sink bias floated on its switch leakage. With the hold on `xpair.xa_vbh`
+    the coupling reads 0.021 e at tt (`signoff sim signoff/gf_pixel_pair.toml pair --corner tt`),
+    in the range that the floating version gave.
+50. **A margin column shorted every bias line to VCMI.** gf_fa came out 1.5 um wider than its first
+    floorplan, gf_out grew with it, and the right margin's first column (VCMI) ran down through
+    gf_out's VBN and VCN pins: LVS merged VBN, VCN and VCMI of every block. The margin's columns
+    now start 1 um right of gf_out, whatever its width.
+51. **gf_vcm's on-resistance row is taken at VCM = VDD/2.** Its four nfets are gated by VDD, so at
+    1.62 V they cannot pass VCM + 0.3 V (15 MOhm at ss_cold). VCM is a DC reference from the host
+    and the swing is on the switches behind VCMI, so the row (at most 1 kOhm, 0.80 kOhm at
+    ss_cold) is judged at VDD/2; the worst over +-0.3 V is printed beside it.
+52. **gf_fa's clock lines coupled unevenly into its two sides.** The first drawing let the
+    inverters' output lines cross the P and N transmission-gate straps differently, and the hold
+    step differed by 0.06 to 0.1 mV between OUTP and OUTN. The p-gate lines now run in a 3.35 um gap
+    on the cell's axis, crossing both sides alike (0.016 to 0.018 mV).
+53. **The planted start-up slip stopped reaching the bias.** It rewired Mjs's gate in the schematic
+    only, and the channel now runs the drawn bias. The patch draws the slip in `gf_bias.tcl` too
+    (Mjs's gate cut from the column that it shares with Mc2 and taken to VDD), so LVS still matches
+    and the start-up row fails at every corner (20 to 22.8 us against 5, on a patched copy).
+54. **The outputs after a wake moved from 1.3 to 10.3 mV apart** once gf_fa ran extracted (own row
+    `wake_out`, bar 50 mV, ff_hot; 7.8 to 8.9 mV elsewhere). The parked flip-around is no longer
+    symmetric: INP carries about 1.6 fF more to VCM than INN (its riser runs beside VCM's), and the
+    two Ch sides differ by a few femtofarads through the metal-4 bridges of the interleaved array. Left
+    as drawn: the output is held well inside the bar, and the first frame after a wake is judged
+    by its own rows (wake-up gain 0.012 %, the frame after a mid-frame cut 0.49 %).
+55. **The whole macro extracted.** Every block is drawn; `signoff/channel.toml` takes all of them
+    from the macro's own Magic session, so a bench that instantiates gf_channel runs the macro
+    extracted flat (3.06 pF of wiring) and a bench that instantiates one block runs that block
+    extracted. The last wire-load estimates left `spice/` with the `gf_front` wrapper. Gains moved
+    by less than 1 % (95.8 to 99.1 uV/e against 96.1 to 99.3), and one frame at tt took 204 s
+    beside five other runs, about what the partly drawn channel took. The two macros stepped side
+    by side couple 4.9e-5 e at most into each other, because stepping puts the neighbour's pixel a
+    whole macro away; the macro above, whose bottom pin band faces this pixel's pad, was not
+    simulated.
