@@ -6,8 +6,8 @@ the landed circuit (2nd-1 to 2nd-7), and while building (own findings). Each row
 failing case as found, its severity, the fix or why there is none, and the run that covers it.
 Severity: *high* would miss a row of the specification at some corner, *medium* would miss one
 of the project's own rows or hide a fault from a test, *low* costs margin only.
-Figures come from the `.ci/run` on a clean clone of commit 97dcfca, in which every configuration
-ended SIGNOFF PASS. Every noise figure is an estimate.
+Figures come from `signoff run` of every configuration on commit ff5917f, each of which ended
+SIGNOFF PASS, with every analog block drawn and run extracted. Every noise figure is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +23,19 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
        mode, the sum levels off after about 3 samples, gain about 25 uV/e
      - high
      - Cs floats across the summing nodes in S2, SGN swaps its plates; Cf 300 fF a side
-     - ``acc_steps``: 0.61 to 0.69 % (own bar 1 %); ``gain`` row: 96.1 to 99.3 uV/e
+     - ``acc_steps``: 0.61 to 0.69 % (own bar 1 %); ``gain`` row: 95.8 to 99.1 uV/e
    * - R2
      - Stability shown only in transfer; hold with Cf alone, ARST and the flip-around's track
        are worse (30 to 50 deg expected in hold)
      - high
      - ``loop_acc`` breaks transfer, hold, hold into Ch and reset; ``loop_out`` track and hold
-     - ``loop_acc``: worst DM 83.5, CM 89.4, reset 75.9 deg; ``loop_out``: 79.2 and 89.6 deg
+     - ``loop_acc``: worst DM 83.4, CM 89.4, reset 75.8 deg; ``loop_out``: 78.6 and 89.6 deg
        (all at ss_cold)
    * - R3
      - PD held at ff_hot: the start-up injects 5 to 100 uA into the clamped bias
      - high
      - PD opens the injector and forces its sense node; PD pulls VCMFB to VSS
-     - ``pd``: 0.49 uA at ff_hot; ``startup``: at most 1.21 us; planted
+     - ``pd``: 0.49 uA at ff_hot; ``startup``: at most 1.22 us (bias drawn); planted
        ``startup_injector_off`` fails the start-up row
    * - R4
      - Mid-rail nfet_01v8 and pfet_01v8 switches barely conduct at ss_cold (17 MOhm)
@@ -70,7 +70,8 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - Cs and Cf scaled together: gain 86 to 89 uV/e
      - high
      - Cs grows only with Ccl >= 16 Cs; not scaled
-     - ``gain`` row: 96.1 to 99.3 uV/e with the pixel drawn (design notes 41)
+     - ``gain`` row: 96.1 to 99.3 uV/e with the pixel drawn (design notes 41), 95.8 to 99.1
+       with the whole macro drawn
    * - R10
      - Current spent on sampled-thermal lines that only capacitance moves
      - medium
@@ -109,9 +110,9 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - high
      - SN's drawn load at most 2 fF counted whole: the smallest legal pad on metal 5 over the
        substrate, SN's route short; the noise bench runs the drawn pixel
-     - own row ``pixel_sn_cap``: 7.88 to 8.09 fF (at most 8.2, the schematic's 6.2 plus 2);
+     - own row ``pixel_sn_cap``: 7.87 to 8.09 fF (at most 8.2, the schematic's 6.2 plus 2);
        ``noise`` with gf_pixel extracted: SN 14.2 to 14.3 fF with the sensor, front end 12.7 to
-       14.8 e, total at most 20.7 e
+       14.9 e, total at most 20.7 e
    * - R16
      - The pair's figure read at SN misses charge coupled onto X (4 fF along the shared edge
        is 3 e); the neighbouring macros' accumulator and output nodes move in step with a frame
@@ -129,7 +130,7 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - VCM before VDD forward-biases every TG pfet on VCM (about 1.5 mA)
      - high
      - Already built: gf_vcm passes VCM through lvt nfets gated by VDD
-     - own row ``ref_current``: at most 4.2 uA
+     - own row ``ref_current``: at most 5.9 uA
    * - R18
      - Plate-A reset in the bottom-plate delay leaves 80 to 95 % of the residue; one slowed
        tick would tie X to a summing node
@@ -143,7 +144,7 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - CMFB #2 never refreshed while the channel idles
      - medium
      - Idle drawn 2 nA from CMFB #2's node for 10 us, then a 2000 e frame
-     - own row ``idle_gain``: at most 0.054 %
+     - own row ``idle_gain``: at most 0.042 %
    * - 2nd-2
      - The drawn core would have no DRC, LVS or extraction of its own
      - medium
@@ -158,12 +159,12 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - PD in mid-frame spoils the next frame (4.6 mV at ss_cold)
      - high
      - S1 empties Cs in every frame's reset slot
-     - own row ``pd_midframe``: at most 0.29 %
+     - own row ``pd_midframe``: at most 0.49 %
    * - 2nd-5
      - VRST before VDD drew 6.0 mA through the reset pfet's well
      - high
      - Reset pfet's n-well on VRST; gf_vcm
-     - own row ``ref_current``: at most 4.2 uA
+     - own row ``ref_current``: at most 5.9 uA
    * - 2nd-6
      - Bottom-plate sampling as planned
      - low
@@ -179,8 +180,8 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
        ran open loop, outputs 1.31 and 0.37 V at ss_cold, ACCP/ACCN kicked by 0.27 V at FTRK
      - medium
      - gf_seq's reset state holds FHLD high, so the flip-around holds its parked level
-     - own row ``wake_out``: at most 1.32 mV (ff_hot); 215 mV before gf_fa parked OTA #2's
-       inputs in PD (design notes 40)
+     - own row ``wake_out``: at most 10.3 mV (ff_hot; 1.32 mV before gf_fa was drawn, design
+       notes 54); 215 mV before gf_fa parked OTA #2's inputs in PD (design notes 40)
    * - noise-Cs
      - The noise bench must read the capacitors it refers to
      - medium
@@ -190,7 +191,7 @@ ended SIGNOFF PASS. Every noise figure is an estimate.
      - The model must move with the circuit, not with its own constants
      - high
      - Parameters from block runs at the same corner
-     - ``model``: 0.34 to 1.00 %; planted ``ccl_unit_count`` (drawn in the pixel's schematic
+     - ``model``: 0.05 to 0.91 %; planted ``ccl_unit_count`` (drawn in the pixel's schematic
        and layout alike): the model's gain 49.6 uV/e at tt, caught (design notes 47)
    * - seq-1
      - A flip-flop left out of reset
