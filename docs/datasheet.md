@@ -308,20 +308,21 @@ parameters come from block runs, below).
 
 `make spectrum EVENTS=5000` runs the model on 5000 events of Mn K-alpha (5.9 keV) and K-beta
 (6.49 keV, one in eight), 3.65 eV a pair with the Fano factor 0.115, one event a frame at tick 180,
-seed 1, with the tt parameters of `make model CORNER=tt` on 97dcfca (model gain 98.39 uV/e, as
-in the CI run's model bench; readout noise 18.3 e, the noise bench's estimate):
+seed 1, with the tt parameters of `make model CORNER=tt` on 0e38998, the macro extracted (model
+gain 98.26 uV/e, as in the model bench of the ff5917f runs; readout noise 18.3 e, the noise bench's
+estimate):
 
 | figure | value |
 |---|---|
 | K-alpha peak | 5899.1 eV |
 | FWHM at K-alpha | 197.5 eV (+- 2.1 statistical) |
-| its parts: Fano, readout noise, root sum of squares | 117.2, 157.4, 196.3 eV |
+| its parts: Fano, readout noise, root sum of squares | 117.2, 157.5, 196.3 eV |
 | K-alpha count (window mean +- 3 sigma, 5648 to 6151 eV) | 4334 of 4341 drawn |
 | K-beta peak, count | 6488.5 eV, 657 |
-| time | 2.6 s per 1000 events |
+| time | 1.3 s per 1000 events |
 
 With the arrival spread over all 339 ticks of the frame (`-random_tick`), the frame weights move
-most events off the peak: 449 K-alpha events stay in its window and the FWHM is 241 eV.
+most events off the peak: 449 K-alpha events stay in its window and the FWHM is 240.6 eV.
 
 ![Mn K spectrum through the model, tt](spectrum.png)
 
