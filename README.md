@@ -110,9 +110,11 @@ untrimmed and leaves the 3000 e swing inside the output range (design notes, 45)
 
 Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
 (`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and
-[`docs/crossings.md`](docs/crossings.md), outside CI, both run on the drawn macro (commit ff5917f).
-`make corners` was not run on its own: its benches and corners are the channel configuration's,
-whose run above covers them.
+[`docs/crossings.md`](docs/crossings.md), outside CI. The crossings ran on the drawn macro
+(commit ff5917f, every figure met); the mismatch document is still from commit 309d9a6, before the
+plate reset and the drawn blocks (its rerun on the macro was stopped unfinished to leave the machine
+to CI). `make corners` was not run on its own: its benches and corners are the channel
+configuration's, whose run above covers them.
 
 Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):
 ngspice's transient is noiseless and it has no periodic noise analysis.
