@@ -100,9 +100,10 @@ assembly (each by LVS); the neighbour's COL led up beside this pixel's pad (the 
 131 e); in gf_seq, S2 rising on the edge where S1 falls and one flip-flop left out of reset.
 
 The whole macro extracted costs about what the partly drawn channel did: one `frame` at tt took
-204 s beside five other runs. CI was over its aim of 30 minutes and 200 CPU-minutes before the
-macro (41 to 50 min, 295 to 355 CPU-min on 8 cores) and stays over it (`ci_time` on the pending
-list, with the last `.ci/run`'s figures).
+204 s beside five other runs. The `.ci/run` on a clean clone of 0843706 (these circuits and
+benches) ended `12 passed, 0 failed`, every configuration SIGNOFF PASS, in 44 min wall and 327
+CPU-minutes on 8 cores: over the CI's aim of 30 minutes and 200 CPU-minutes, as it was before the
+macro (41 to 50 min, 295 to 355 CPU-min; `ci_time` on the pending list).
 
 The dark-frame pedestal is -21 to -33 mV (frame bench), from -2 mV before the plate reset: the
 reset TGs' charge reaches X at every S1 and ramps it, which the CMS weights do not cancel. It is

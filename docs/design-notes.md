@@ -453,3 +453,7 @@ Each design failure met while building, with its cause and its fix. Newest last.
     by side couple 4.9e-5 e at most into each other, because stepping puts the neighbour's pixel a
     whole macro away; the macro above, whose bottom pin band faces this pixel's pad, was not
     simulated.
+56. **CI with the macro.** The `.ci/run` on a clean clone of 0843706 (twelve configurations, every
+    block drawn): `12 passed, 0 failed`, every configuration SIGNOFF PASS, 44 min wall and 327.1
+    CPU-min on 8 cores; the channel configuration ended after 2631 s, the eleven others within
+    544 s. The aim of 30 minutes and 200 CPU-minutes is still missed (`ci_time`).
