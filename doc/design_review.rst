@@ -97,8 +97,8 @@ SIGNOFF PASS, with every analog block drawn and run extracted. Every noise figur
        (design notes 46). The whole macro extracted costs about what the partly drawn channel
        did: one ``frame`` at tt on it took 204 s beside five other runs, against about 150 s
        alone and 300 s in CI before
-     - ``.ci/run`` prints its wall time and CPU-minutes; still over the aim (``ci_time`` on the
-       pending list)
+     - ``.ci/run`` prints its wall time and CPU-minutes: 44 min and 327 CPU-min on a clean clone
+       of 0843706, still over the aim (``ci_time`` on the pending list)
    * - R14
      - OTA #1's noise line counted the closed-loop noise gain (12.1 e read for 7.2)
      - medium
