@@ -55,6 +55,9 @@ in Icarus inside every channel bench. Corners: tt (1.8 V, 25 C), ss_cold (1.62 V
 least, typical and greatest value, and [doc/design_review.rst](doc/design_review.rst) the review's
 findings with the runs that cover them.
 
+Every row of the table is taken on the **extracted macro** (or, for a bench that takes one block,
+on that block extracted from the macro's own layout), except the model's and the sequencer's.
+
 | figure | limit | worst (corner); range | status |
 |---|---|---|---|
 | input-referred noise, estimate | <= 30 e rms (stretch 20) | 20.7 e (ss_hot); 18.3 to 20.7 | met; stretch missed at ss_hot |
