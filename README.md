@@ -114,10 +114,11 @@ untrimmed and leaves the 3000 e swing inside the output range (design notes, 45)
 
 Mismatch beyond the gain row (`make mc`) and the supply, temperature and passive crossings
 (`make crossings`) are in [`docs/mismatch.md`](docs/mismatch.md) and
-[`docs/crossings.md`](docs/crossings.md), outside CI. The crossings ran on the drawn macro
-(commit ff5917f, every figure met); the mismatch document is still from commit 309d9a6, before the
-plate reset and the drawn blocks (its rerun on the macro was stopped unfinished to leave the machine
-to CI). `make corners` was not run on its own: its benches and corners are the channel
+[`docs/crossings.md`](docs/crossings.md), outside CI, both run on the drawn macro (crossings on
+ff5917f, mismatch on b5f395c with the same circuits), every figure with a row met: under 10
+mismatch samples at tt the worst INL is 0.034 %, the worst pedestal -32.9 mV, the worst step error
+0.75 %, the outputs after a wake 12.2 mV apart and a frame after a mid-frame cut 0.56 % from a
+settled one. `make corners` was not run on its own: its benches and corners are the channel
 configuration's, whose run above covers them.
 
 Every noise figure is an **estimate** (.noise on each phase with the CMS weights, plus kT/C):

@@ -457,3 +457,7 @@ Each design failure met while building, with its cause and its fix. Newest last.
     block drawn): `12 passed, 0 failed`, every configuration SIGNOFF PASS, 44 min wall and 327.1
     CPU-min on 8 cores; the channel configuration ended after 2631 s, the eleven others within
     544 s. The aim of 30 minutes and 200 CPU-minutes is still missed (`ci_time`).
+57. **Mismatch on the drawn macro** (`make mc` on b5f395c, 10 fixed-seed samples at tt, every block
+    extracted): every row met by every sample. The worst samples: INL 0.034 %, pedestal -32.9 mV,
+    step error 0.75 %, outputs after a wake 12.2 mV apart, a frame after a mid-frame cut 0.56 %,
+    gain sigma over mean 0.23 %. The crossings (`make crossings` on ff5917f) met every row too.
