@@ -70,8 +70,8 @@ CHANNEL_RUN := build/signoff/channel.sim.channel/spec/channel
 channel: build
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make channel: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
-	@echo "make channel: six frames of 0 to 3000 e through the whole channel at $(CORNER) (pixel and core"
-	@echo "  extracted, gf_seq in the loop), one ngspice run of 13 to 15 minutes a corner beside seven other"
+	@echo "make channel: six frames of 0 to 3000 e through the whole channel at $(CORNER) (the macro"
+	@echo "  extracted, gf_seq in the loop), one ngspice run of 19 to 22 minutes a corner beside the other"
 	@echo "  runs in CI, less alone; gain and INL are printed at its end."
 	signoff sim signoff/channel.toml channel --corner $(CORNER) --samples 0 | tee build/channel.$(CORNER).log
 	@grep -E 'gain_fit_uv_e|inl_pct' build/channel.$(CORNER).log >/dev/null || { echo "make channel: no gain or INL printed"; exit 1; }
