@@ -24,10 +24,6 @@ proc put {cell inst x y} {
     set origin($inst) [list $x $y]
     place $cell $inst $x $y
 }
-# m3 vertical from y0 to y1 with via2s at both ends
-proc r3 {x y0 y1} { v2 $x $y0; v metal3 $x $y0 $y1; v2 $x $y1 }
-# m2 vertical, m3 horizontal, with via2 at the corner
-proc tap3 {x y} { v2 $x $y }
 
 proc build {} {
     variable origin
@@ -121,7 +117,8 @@ proc build {} {
     foreach y [list $tpy $tny] { stack $xl $y 2 4; h metal2 $y $xl [expr {$xo0+0.3}] 0.32 }
 
     # ---- gf_out's phase pins into the band, out to the right margin
-    foreach {n y} {FTRK 84.0 FHLD 84.8 PD 85.6 CB1 86.4 CB2 87.2} {
+    set ytrk {FTRK 84.0 FHLD 84.8 PD 85.6 CB1 86.4 CB2 87.2}
+    foreach {n y} $ytrk {
         lassign [p xout gf_out $n] x yp
         v metal2 $x $y [expr {$yrow+0.3}] 0.32; v2 $x $y
         h metal3 $y $x [c $n] 0.4; v2 [c $n] $y
@@ -205,7 +202,7 @@ proc build {} {
     v metal2 [c PD] 0.16 163.0 0.32
     lassign [p xcore gf_core PD] x y
     v metal2 $x 8.0 $y 0.32; v2 $x 8.0; h metal3 8.0 $x [c PD] 0.4; v2 [c PD] 8.0
-    foreach n {FTRK FHLD CB1 CB2} { v metal2 [c $n] 0.16 [dict get {FTRK 84.0 FHLD 84.8 CB1 86.4 CB2 87.2} $n] 0.32 }
+    foreach n {FTRK FHLD CB1 CB2} { v metal2 [c $n] 0.16 [dict get $ytrk $n] 0.32 }
     foreach n {CA1 CA2} {
         lassign [p xcore gf_core $n] x y
         v metal2 $x 0.16 $y 0.32
@@ -215,7 +212,6 @@ proc build {} {
     # blocks' metal1 rails reach them through via stacks. No ring crosses the top: the pad sits there.
     # Rings of 2 um: the frame bench draws at most 0.30 mA from VDD (tt, at a switch edge; 81 uA
     # mean), far below what 2 um of metal 4 carries.
-    set t 2.0
     R metal4 0.4 0.4 2.4 [expr {$H-0.4}]
     R metal4 [expr {$W-2.4}] 0.4 [expr {$W-0.4}] [expr {$H-0.4}]
     R metal4 0.4 0.4 [expr {$W-0.4}] 2.4
